@@ -1,0 +1,96 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := ldo_bias ldo_ea ldo_pass cac_core cvar_bank region_det
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all setup netlists signoff table test clean
+
+all: netlists
+
+netlists: $(NETLISTS) build/nodeset.inc
+
+# operating-point guesses for the whole-regulator benches, from start-up transients
+build/nodeset.inc: $(NETLISTS) spice/ldo.spice spice/cac.spice tools/nodesets.py
+	python3 tools/nodesets.py
+
+# xschem needs a settings folder under HOME; runs in parallel need the memory undo
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
+	@mkdir -p $(HOME)/.xschem
+
+signoff: netlists
+	signoff run signoff/ldo.toml
+
+# the tests: measurement code, then the whole sign-off, whose last line is its verdict
+test: setup netlists
+	python3 -m pytest -q tests
+	signoff run signoff/ldo.toml
+
+# the main job: every whole-circuit bench once at tt
+BENCHES := dc psr loop startup step iq line tge
+table: setup netlists
+	@for bench in $(BENCHES); do signoff sim signoff/ldo.toml $$bench --corner tt --samples 0 || exit 1; done
+
+# design runs outside CI; each prints its figures, recorded in doc/design-runs.md
+SIM := signoff sim signoff/ldo.toml
+REVIEW := build/review
+SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+.PHONY: cvar-sweep review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 \
+	review-r10 review-r11 review-r12 review-r13 crossings
+
+cvar-sweep: netlists
+	$(SIM) cvar_sweep --corner tt,ss_cold,ss_hot --at vdd=1.62,1.8,1.98 --out $(REVIEW)/cvar_sweep
+
+review-r1: netlists
+	$(SIM) step --corner tt --out $(REVIEW)/r1
+
+# Cc swept from 1 to 6 pF by square MIM sides, on copies of the netlists
+CC_SIDES := 1p:25.5u 2p:36.2u 3p:44.4u 4p:51.3u 5p:57.4u 6p:62.9u
+review-r2: netlists
+	@for pair in $(CC_SIDES); do c=$${pair%%:*}; side=$${pair##*:}; dir=$(REVIEW)/r2/cc_$$c; \
+	  mkdir -p $$dir/netlist; cp build/netlist/*.spice $$dir/netlist/; \
+	  sed -i "s/^XCC VOUT VGN cap_cmim w=[^ ]* l=[^ ]*/XCC VOUT VGN cap_cmim w=$$side l=$$side/" $$dir/netlist/ldo_ea.spice; \
+	  grep -q "w=$$side l=$$side" $$dir/netlist/ldo_ea.spice || { echo "no Cc line in ldo_ea"; exit 1; }; \
+	  echo "Cc $$c"; $(SIM) -D netlist=$$dir/netlist loop --corner tt --out $$dir/signoff || exit 1; done
+
+review-r3: netlists
+	$(SIM) headroom --corner ss_cold,ff_hot --at vdd=1.4,1.5,1.6,1.7,1.8,1.9,2.0 --out $(REVIEW)/r3
+
+review-r4 review-r5: netlists
+	$(SIM) psr --corner tt,ss_cold,ss_hot,ff_hot --out $(REVIEW)/r4
+
+# plain decks with their own mismatch draws, run from a folder of their own
+review-r6 review-r7: netlists
+	@mkdir -p $(REVIEW)/r6 $(REVIEW)/r7
+	cp $(SPICEINIT) $(REVIEW)/r6/ && cd $(REVIEW)/r6 && ngspice -b ../../../tb/review/cac_offset.sp | grep '^sample'
+	cp $(SPICEINIT) $(REVIEW)/r7/ && cd $(REVIEW)/r7 && ngspice -b ../../../tb/review/divider_offset.sp | grep '^sample'
+
+review-r8: netlists
+	$(SIM) dc --corner tt,ss_cold,ss_hot,ff_hot --samples 30 --out $(REVIEW)/r8
+
+review-r10: netlists
+	$(SIM) loop tge --corner tt --out $(REVIEW)/r10
+
+review-r11: netlists
+	$(SIM) cvar_sweep --corner tt --out $(REVIEW)/r11
+
+review-r12: netlists
+	$(SIM) psr --corner tt --out $(REVIEW)/r12
+
+review-r13: netlists
+	$(SIM) ea_transfer --corner ss_cold,ff_hot --out $(REVIEW)/r13
+
+review: review-r1 review-r2 review-r3 review-r4 review-r6 review-r8 review-r10 review-r11 review-r13
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the requirement and the plan, and a second reading of the plan added one case. Each finding is kept here with the fix that the design carries and the run or row that covers it. Rows are those of signoff/ldo.toml; make targets are run outside CI and their results are in doc/design-runs.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A 0.1 to 20 mA step in 500 ns drains 100 pF within about 32 ns, before a class-AB output with a small rest current has moved the gate.
+     - blocks ``undershoot``
+     - 6 uA of fixed rest current in each output branch, Cc on the ground-referred output cascode, feedforward capacitor on the divider. The first cut still undershoots by 208 mV at tt, so the row stays open.
+     - row ``undershoot``; ``make review-r1`` (undershoot, peak gate sink, time at which the supply current meets the load)
+   * - R2
+     - Cc into a follower-driven common-gate node loses its lead, and on the other node makes a right-half-plane zero.
+     - blocks ``phase_margin``
+     - Cc goes into the source of the pull-down output cascode, a common-gate buffer of its own whose gate bias is referred to ground.
+     - row ``phase_margin``; ``make review-r2`` (Cc from 1 to 6 pF at 0.1 mA)
+   * - R3
+     - Flipped followers need 1.8 V at tt and about 2.2 V at ss and -20 C.
+     - blocks every row at ff_hot
+     - Plain followers on VREF and VFB with their wells at their sources; the tails are class-AB through their own common-gate copies.
+     - ``make review-r3`` (each input-stage device's V_SD against saturation, VIN from 1.4 to 2.0 V at ss_cold and ff_hot); row ``dropout_line``
+   * - R4
+     - With 40 uS of amplifier G_m the bypassed rejection at ss_hot and 20 mA is -16 to -19 dB.
+     - blocks ``main_psr``
+     - G_m near 100 uS and a 3.6 mm pass device.
+     - rows ``main_psr``, ``psr_10ma`` at every corner; ``make review-r4``
+   * - R5
+     - C_var states 2 times apart leave loads between states with a residual of 0.58.
+     - blocks ``enhancer_*``
+     - Four states 1.35 to 1.4 apart (11, 15, 21 and 29 units), base value from the whole-circuit sweep.
+     - rows ``enhancer_*``; ``make cvar-sweep``
+   * - R6
+     - A DC-coupled gain of 50 multiplies the amplifier's own mismatch to about 75 mV at VOUT.
+     - blocks ``output_error_*``
+     - Not fixed in this cut. A servo on stage 1 was built and dropped, because with it the whole regulator's operating point could not be found (doc/failures/cac-servo-operating-point.md). The stage is balanced by a replica instead.
+     - ``make review-r6`` (DC current into VG over 30 mismatch samples); rows ``output_error_*``
+   * - R7
+     - A divider sized from the pair coefficient simulates 8.8 mV instead of 6 mV.
+     - erodes ``output_error_*``
+     - Each half is 2.3 x 199 um of rhigh (458 um2).
+     - ``make review-r7`` (divider alone, 30 samples); rows ``output_error_*``
+   * - R8
+     - 3 mV of margin sits inside the scatter of a 30-sample estimate of 3 sigma.
+     - blocks ``output_error_*`` one draw in twelve
+     - Random part budgeted at 12 mV and 30 mV in all.
+     - rows ``output_error_*`` over 30 samples at every corner
+   * - R9
+     - Ramps on sampled benches and faults on sampled rows take CI to 80 to 117 minutes.
+     - CI time
+     - DC benches from operating points with nodesets, ramps only in ``psr``, the fault aimed at ``main_psr_tt``.
+     - the time of the whole CI run, in doc/design-runs.md
+   * - R10
+     - A deck cannot place a probe at VG inside ``ldo`` or across the TGE loop inside a drawn cell.
+     - blocks ``phase_margin``, ``tge_stability``
+     - Probes built into ``ldo`` (at the amplifier output) and ``cac`` (across TA and TB), with AC magnitudes that default to zero.
+     - rows ``phase_margin``, ``tge_stability``
+   * - R11
+     - Conductance from VG to ground draws current in phase with VIN, which C_var cannot cancel.
+     - erodes ``enhancer_1ma``
+     - Cascoded outputs in ``ldo_ea`` and ``cac_core``; C_var from the sweep. The floor near the optimum is -58 to -59 dB at tt.
+     - ``make review-r11`` (C_var swept through its optimum at tt)
+   * - R12
+     - Two VFB-gated PMOS with wells at VIN put about 50 fF from VIN on VFB.
+     - erodes the -40 dB stretch
+     - Every VREF- and VFB-gated device has its well at its source.
+     - rows ``psr_10ma``, ``psr_10ma_stretch``
+   * - R13
+     - Tails driven from the opposite branch form a positive-feedback loop that can latch.
+     - can latch the amplifier
+     - Tail feedback of 0.75 of the common-gate current, below one in every state of the pair.
+     - ``make review-r13`` (output current against input error at ss_cold and ff_hot); row ``startup``
+   * - C1
+     - The detector is bistable inside its hysteresis, so a load reached from one side can sit in a state whose rejection is 8 dB worse, unseen by a bench that takes one side only.
+     - blocks ``main_psr`` at the threshold loads
+     - ``psr`` reaches each load from below and from above and 20 mA also by start-up at full load, carries each state into an operating point and keeps the worst.
+     - rows ``main_psr_tt``, ``main_psr``; figures ``state_*`` of ``psr``

@@ -1,0 +1,356 @@
+#!/usr/bin/env python3
+"""Figures of the lipcaplessldo benches, from the tables that each deck writes with wrdata.
+
+Run after a deck, in the project's root, as `python3 tb/measure.py BENCH [RUN_FOLDER]`;
+the folder defaults to $SIGNOFF_DIR. Every figure is printed as `name = value`.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VOUT_NOMINAL = 1.2
+LOADS_MA = (0.1, 1.0, 10.0, 20.0)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Rows of a wrdata file as a dict of columns; complex vectors join their two columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    header, rows = None, []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            if header is None:
+                header = words
+            elif words != header:
+                raise MeasureError(f"{path}:{number}: header changed")
+            continue
+        if header is None or len(values) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(values)} values for {header}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    columns, index = {}, 0
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}")
+    values = table[name]
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"column {name} is not finite")
+    return values
+
+
+def worst(values, highest):
+    """The highest or lowest of a set, which must not be empty."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to choose from")
+    return max(values) if highest else min(values)
+
+
+def loop_gain(voltage_run_x, voltage_run_y, current_run_probe):
+    """Middlebrook's double injection, with a series source x to y and a current into y.
+
+    The first run drives the series source, and gives the voltages on either side of it.
+    The second run drives the current source, and gives the current through the series
+    source (from x to y). The result is the loop gain T, positive at DC for negative feedback.
+    """
+    t_voltage = -voltage_run_x / voltage_run_y
+    returned = -current_run_probe
+    t_current = returned / (1.0 - returned)
+    return (t_voltage * t_current - 1.0) / (t_voltage + t_current + 2.0)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and crossover in Hz, at the first fall of |T| through one."""
+    magnitude = 20.0 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 0.0:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    falls = np.where((magnitude[:-1] > 0.0) & (magnitude[1:] <= 0.0))[0]
+    if len(falls) == 0:
+        raise MeasureError("loop gain never crosses one")
+    if abs(phase[0]) > 45.0:
+        raise MeasureError(f"loop gain phase at the lowest frequency is {phase[0]:.0f} degrees, not near zero")
+    k = falls[0]
+    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    log_f = math.log10(frequency[k]) + share * (math.log10(frequency[k + 1]) - math.log10(frequency[k]))
+    crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
+    return 180.0 + crossing_phase, 10.0 ** log_f
+
+
+def value_at(time, signal, at):
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"time {at} outside the run")
+    return float(np.interp(at, time, signal))
+
+
+def average(time, signal, start, stop):
+    """Time average of a transient signal from start to stop, by the trapezoid rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start} to {stop} outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    values = np.interp(grid, time, signal)
+    area = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2.0
+    return float(area / (stop - start))
+
+
+def load_label(load_ma):
+    return f"{load_ma:g}".replace(".", "p") + "ma"
+
+
+def deck_label(load_ma):
+    return f"{load_ma:g}m"
+
+
+def bench_dc(folder):
+    table = read_table(folder / "dc.txt")
+    errors = (column(table, "v(vout)") - VOUT_NOMINAL) * 1000.0
+    if len(errors) != len(LOADS_MA):
+        raise MeasureError(f"dc.txt has {len(errors)} operating points, not {len(LOADS_MA)}")
+    return {"vout_err_hi_mv": worst(errors, True), "vout_err_lo_mv": worst(errors, False)}
+
+
+def bench_line(folder):
+    table = read_table(folder / "line.txt")
+    vin = column(table, "vin_set")
+    vout = column(table, "v(vout)")
+    low = np.isclose(vin, 1.5)
+    high = np.isclose(vin, 1.8)
+    if low.sum() != 1 or high.sum() != 1:
+        raise MeasureError("line.txt needs one point at 1.5 V and one at 1.8 V")
+    return {"dv_mv": float((vout[low][0] - vout[high][0]) * 1000.0)}
+
+
+def pm_of_runs(voltage_file, current_file):
+    first = read_table(voltage_file)
+    second = read_table(current_file)
+    frequency = column(first, "frequency").real
+    if not np.allclose(frequency, column(second, "frequency").real):
+        raise MeasureError("the two probe runs have different frequencies")
+    gain = loop_gain(column(first, "probe_x"), column(first, "probe_y"), column(second, "probe_i"))
+    return phase_margin(frequency, gain)
+
+
+def bench_loop(folder):
+    figures, margins = {}, []
+    for load in LOADS_MA:
+        label = load_label(load)
+        runs = f"loop_{deck_label(load)}"
+        margin, crossover = pm_of_runs(folder / f"{runs}_v.txt", folder / f"{runs}_i.txt")
+        figures[f"pm_{label}_deg"] = margin
+        figures[f"fc_{label}_mhz"] = crossover / 1e6
+        margins.append(margin)
+    figures["pm_min_deg"] = worst(margins, False)
+    return figures
+
+
+def bench_tge(folder):
+    figures, margins = {}, []
+    for state in range(4):
+        margin, crossover = pm_of_runs(folder / f"tge_s{state}_v.txt", folder / f"tge_s{state}_i.txt")
+        figures[f"pm_s{state}_deg"] = margin
+        figures[f"fc_s{state}_mhz"] = crossover / 1e6
+        margins.append(margin)
+    figures["pm_min_deg"] = worst(margins, False)
+    return figures
+
+
+STAIRCASE_UP = {0.1: 29.9e-6, 1.0: 59.9e-6, 10.0: 89.9e-6, 20.0: 119.9e-6}
+STAIRCASE_DOWN = {20.0: 119.9e-6, 10.0: 149.9e-6, 1.0: 179.9e-6, 0.1: 209.9e-6}
+START_END = 29.9e-6
+
+
+def detector_state(switches, supply):
+    """Number of C_var sections switched in; the code must be a thermometer."""
+    bits = [float(level) > supply / 2.0 for level in switches]
+    if bits != sorted(bits, reverse=True):
+        raise MeasureError(f"switch levels {list(switches)} are not a thermometer code")
+    return sum(bits)
+
+
+def state_at(table, at):
+    time = column(table, "time")
+    supply = value_at(time, column(table, "v(vin)"), at)
+    return detector_state([value_at(time, column(table, f"v(xldo.s{i})"), at) for i in (1, 2, 3)], supply)
+
+
+def bench_psr(folder):
+    """Worst rejection over loads and over every detector state that a load was reached in.
+
+    Each state found at the end of a transient is asked of an operating point by nodesets;
+    the state printed is the one that operating point holds.
+    """
+    stair = read_table(folder / "psr_stair.txt")
+    start = read_table(folder / "psr_start.txt")
+    reached = {load: {"up": state_at(stair, STAIRCASE_UP[load]), "down": state_at(stair, STAIRCASE_DOWN[load])}
+               for load in LOADS_MA}
+    reached[20.0]["start"] = state_at(start, START_END)
+
+    points = read_table(folder / "psr_op.txt")
+    rejection = column(read_table(folder / "psr_ac.txt"), "psr_db")
+    loads = column(points, "load_a") * 1000.0
+    if len(loads) != len(rejection):
+        raise MeasureError(f"{len(loads)} operating points but {len(rejection)} ac runs")
+    asked = column(points, "asked")
+    held = [detector_state([column(points, f"s{i}")[row] for i in (1, 2, 3)], column(points, "vin_dc")[row])
+            for row in range(len(loads))]
+    bypass_table = read_table(folder / "psr_bypass.txt")
+    bypass_loads = column(bypass_table, "load_a") * 1000.0
+    bypass_values = column(bypass_table, "psr_db")
+
+    figures, worst_active = {}, []
+    for load in LOADS_MA:
+        label = load_label(load)
+        values = []
+        for way, state in reached[load].items():
+            rows = [row for row in range(len(loads)) if np.isclose(loads[row], load) and asked[row] == state]
+            if not rows:
+                raise MeasureError(f"state {state} reached {way} at {load} mA has no operating point")
+            values.append(worst(rejection[rows], True))
+            # the operating point can settle in another state than the transient left behind
+            figures[f"state_{label}_{way}"] = held[rows[0]]
+        bypass_rows = np.isclose(bypass_loads, load)
+        if bypass_rows.sum() != 1:
+            raise MeasureError(f"psr_bypass.txt needs one point at {load} mA")
+        active = worst(values, True)
+        bypass = float(bypass_values[bypass_rows][0])
+        figures[f"psr_{label}_db"] = active
+        figures[f"psr_bypass_{label}_db"] = bypass
+        figures[f"improve_{label}_db"] = bypass - active
+        worst_active.append(active)
+    figures["psr_worst_db"] = worst(worst_active, True)
+    return figures
+
+
+def bench_startup(folder):
+    figures, errors = {}, []
+    for load in (0.1, 20.0):
+        table = read_table(folder / f"startup_{deck_label(load)}.txt")
+        time = column(table, "time")
+        error = (value_at(time, column(table, "v(vout)"), time[-1]) - VOUT_NOMINAL) * 1000.0
+        figures[f"vout_err_{load_label(load)}_mv"] = error
+        errors.append(error)
+    figures["vout_err_mv"] = max(errors, key=abs)
+    return figures
+
+
+def bench_step(folder, step_start=1e-6, step_time=500e-9, load_high=20e-3):
+    table = read_table(folder / "step.txt")
+    time = column(table, "time")
+    vout = column(table, "v(vout)")
+    before = value_at(time, vout, step_start)
+    after = (time >= step_start) & (time <= time[-1])
+    figures = {"undershoot_mv": float((before - vout[after].min()) * 1000.0)}
+    if "gate_current" in table:
+        gate = column(table, "gate_current")
+        figures["gate_sink_peak_ua"] = float(-gate[after].min() * 1e6)
+    if "pass_current" in table:
+        load = np.interp(time, [step_start, step_start + step_time], [0.1e-3, load_high])
+        meets = np.where(after & (column(table, "pass_current") >= load))[0]
+        if len(meets) == 0:
+            raise MeasureError("pass current never meets the load")
+        figures["pass_meets_load_ns"] = float((time[meets[0]] - step_start) * 1e9)
+    return figures
+
+
+def bench_iq(folder, start=20e-6, stop=40e-6, load=0.1e-3):
+    table = read_table(folder / "iq.txt")
+    time = column(table, "time")
+    supply = average(time, column(table, "supply_current"), start, stop)
+    return {"ignd_ua": (supply - load) * 1e6}
+
+
+def cancellation_fit(capacitance, rejection_db):
+    """Optimum C_var and rejection floor, from a parabola in ripple power near the null.
+
+    The ripple left at the output is k (C - C_opt) in phase with the injected current plus a
+    quadrature part q that C_var cannot reach, so its power is a parabola in C.
+    """
+    order = np.argsort(capacitance)
+    capacitance = np.asarray(capacitance, dtype=float)[order]
+    power = 10.0 ** (np.asarray(rejection_db, dtype=float)[order] / 10.0)
+    best = int(np.argmin(power))
+    if best == 0 or best == len(power) - 1:
+        raise MeasureError("the null lies outside the swept C_var")
+    window = slice(max(best - 2, 0), min(best + 3, len(power)))
+    curve, slope, offset = np.polyfit(capacitance[window], power[window], 2)
+    if curve <= 0:
+        raise MeasureError("rejection has no minimum near the swept null")
+    optimum = -slope / (2.0 * curve)
+    floor = offset - slope * slope / (4.0 * curve)
+    floor_db = 10.0 * math.log10(floor) if floor > 0 else float(10.0 * math.log10(power[best]))
+    return optimum, floor_db
+
+
+def bench_cvar_sweep(folder):
+    table = read_table(folder / "cvar_sweep.txt")
+    loads = column(table, "load_a") * 1000.0
+    bank = column(table, "bank_f")
+    capacitance = column(table, "cvar_f")
+    rejection = column(table, "psr_db")
+    figures = {}
+    for load in LOADS_MA:
+        rows = np.isclose(loads, load)
+        if rows.sum() < 5:
+            raise MeasureError(f"cvar_sweep.txt has {rows.sum()} points at {load} mA")
+        optimum, floor_db = cancellation_fit(capacitance[rows], rejection[rows])
+        label = load_label(load)
+        figures[f"cvar_opt_{label}_ff"] = optimum * 1e15
+        figures[f"psr_floor_{label}_db"] = floor_db
+        figures[f"cvar_bank_{label}_ff"] = float(bank[rows][0]) * 1e15
+        figures[f"bank_over_opt_{label}"] = float(bank[rows][0]) / optimum
+    return figures
+
+
+BENCHES = {
+    "dc": bench_dc, "line": bench_line, "loop": bench_loop, "tge": bench_tge,
+    "psr": bench_psr, "startup": bench_startup, "step": bench_step, "iq": bench_iq,
+    "cvar_sweep": bench_cvar_sweep,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print("measure.py: no run folder", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

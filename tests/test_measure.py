@@ -1,0 +1,247 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{v:.10e}" for v in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def two_pole(frequency, dc_gain, pole1, pole2):
+    s = 2j * np.pi * frequency
+    return dc_gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+
+
+def probe_runs(frequency, gain, source_impedance, load_impedance):
+    """Both probe runs of an ideal loop driven through source_impedance into load_impedance."""
+    ratio = source_impedance / load_impedance
+    vy = -1.0 / (1.0 + gain + ratio)
+    vx = (gain + ratio) / (1.0 + gain + ratio)
+    v = 1.0 / (1.0 / load_impedance + (1.0 + gain) / source_impedance)
+    probe = -(1.0 + gain) * v / source_impedance
+    return vx, vy, probe
+
+
+def exact_margin(dc_gain, pole1, pole2):
+    low, high = pole1, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(np.array([middle]), dc_gain, pole1, pole2)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2)), low
+
+
+def test_loop_gain_returns_the_loop_of_a_loaded_driver():
+    frequency = np.logspace(2, 9, 141)
+    gain = two_pole(frequency, 1000.0, 1e3, 2e6)
+    vx, vy, probe = probe_runs(frequency, gain, 2e3, 6e3)
+    assert np.allclose(measure.loop_gain(vx, vy, probe), gain * 6e3 / 8e3)
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(2, 9, 281)
+    gain = two_pole(frequency, 1000.0, 1e3, 2e6)
+    margin, crossover = measure.phase_margin(frequency, gain)
+    expected, expected_crossover = exact_margin(1000.0, 1e3, 2e6)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert crossover == pytest.approx(expected_crossover, rel=0.03)
+
+
+def test_phase_margin_through_the_probe_with_a_swapped_current_differs():
+    frequency = np.logspace(2, 9, 281)
+    gain = two_pole(frequency, 1000.0, 1e3, 2e6)
+    vx, vy, probe = probe_runs(frequency, gain, 2e3, 6e3)
+    right, _ = measure.phase_margin(frequency, measure.loop_gain(vx, vy, probe))
+    expected, _ = exact_margin(1000.0 * 6 / 8, 1e3, 2e6)
+    assert right == pytest.approx(expected, abs=0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, measure.loop_gain(vx, vy, -probe))
+
+
+def test_phase_margin_fails_without_a_crossing():
+    frequency = np.logspace(2, 6, 41)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, two_pole(frequency, 1e6, 1e9, 1e10))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, two_pole(frequency, 0.5, 1e3, 1e4))
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([1.5, 3.25], True) == 3.25
+    assert measure.worst([3.25, 1.5], True) == 3.25
+    assert measure.worst([1.5, 3.25], False) == 1.5
+    assert measure.worst([3.25, 1.5], False) == 1.5
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], True)
+
+
+def test_dc_highest_and_lowest_error(tmp_path):
+    shutil.copy(CASES / "dc_ok.txt", tmp_path / "dc.txt")
+    figures = measure.bench_dc(tmp_path)
+    assert figures["vout_err_hi_mv"] == pytest.approx(3.1)
+    assert figures["vout_err_lo_mv"] == pytest.approx(-5.0)
+
+
+def test_dc_garbled_and_missing_fail(tmp_path):
+    shutil.copy(CASES / "dc_garbled.txt", tmp_path / "dc.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dc(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dc(tmp_path / "absent")
+
+
+def test_read_table_joins_complex_columns(tmp_path):
+    write_table(tmp_path / "ac.txt", ["frequency", "v(x)", "v(x)"], [[1e3, 0.5, -0.25], [1e4, 0.1, 0.2]])
+    table = measure.read_table(tmp_path / "ac.txt")
+    assert table["v(x)"][0] == pytest.approx(0.5 - 0.25j)
+    assert table["frequency"][1] == pytest.approx(1e4)
+
+
+def test_read_table_refuses_a_changed_header(tmp_path):
+    (tmp_path / "t.txt").write_text("a b\n1 2\nc d\n3 4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "t.txt")
+
+
+def write_psr_runs(folder, stair_states, start_state, rejection, bypass, released=None):
+    released = released or {}
+    """Bench files for psr: staircase states by load and way, and rejection by load and state."""
+    levels = lambda state: [1.8 if state > i else 0.0 for i in range(3)]
+    times = sorted({**measure.STAIRCASE_UP, **measure.STAIRCASE_DOWN}.items(), key=lambda item: item[1])
+    rows = []
+    for load, at in measure.STAIRCASE_UP.items():
+        rows.append([at - 1e-6, 1.8] + levels(stair_states[(load, "up")]))
+        rows.append([at + 0.05e-6, 1.8] + levels(stair_states[(load, "up")]))
+    for load, at in measure.STAIRCASE_DOWN.items():
+        if load == 20.0:
+            continue
+        rows.append([at - 1e-6, 1.8] + levels(stair_states[(load, "down")]))
+        rows.append([at + 0.05e-6, 1.8] + levels(stair_states[(load, "down")]))
+    rows.sort()
+    names = ["time", "v(vin)", "v(xldo.s1)", "v(xldo.s2)", "v(xldo.s3)"]
+    write_table(folder / "psr_stair.txt", names, rows)
+    write_table(folder / "psr_start.txt", names, [[0, 0, 0, 0, 0], [30e-6, 1.8] + levels(start_state)])
+    points, values = [], []
+    for (load, state), value in rejection.items():
+        held = released.get((load, state), state)
+        points.append([0, load / 1000.0, state, 1.8] + levels(held))
+        values.append([1e5, value])
+    write_table(folder / "psr_op.txt", ["scale", "load_a", "asked", "vin_dc", "s1", "s2", "s3"], points)
+    write_table(folder / "psr_ac.txt", ["frequency", "psr_db"], values)
+    write_table(folder / "psr_bypass.txt", ["frequency", "load_a", "psr_db"],
+                [[1e5, load / 1000.0, value] for load, value in bypass.items()])
+
+
+PSR_STAIR = {(0.1, "up"): 0, (1.0, "up"): 0, (10.0, "up"): 0, (20.0, "up"): 1,
+             (10.0, "down"): 1, (1.0, "down"): 0, (0.1, "down"): 0}
+PSR_REJECTION = {(0.1, 0): -45.0, (1.0, 0): -46.0, (10.0, 0): -52.0, (10.0, 1): -47.5,
+                 (20.0, 1): -44.0, (20.0, 2): -49.0}
+PSR_BYPASS = {0.1: -37.5, 1.0: -37.5, 10.0: -36.8, 20.0: -35.8}
+
+
+def test_psr_takes_the_worse_state_and_its_improvement(tmp_path):
+    write_psr_runs(tmp_path, PSR_STAIR, 2, PSR_REJECTION, PSR_BYPASS)
+    figures = measure.bench_psr(tmp_path)
+    assert figures["psr_10ma_db"] == pytest.approx(-47.5)
+    assert figures["improve_10ma_db"] == pytest.approx(10.7)
+    assert figures["psr_20ma_db"] == pytest.approx(-44.0)
+    assert figures["state_10ma_up"] == 0 and figures["state_10ma_down"] == 1
+    assert figures["state_20ma_start"] == 2
+    assert figures["psr_worst_db"] == pytest.approx(-44.0)
+
+
+def test_psr_order_of_states_does_not_matter(tmp_path):
+    stair = dict(PSR_STAIR)
+    stair[(10.0, "up")], stair[(10.0, "down")] = 1, 0
+    write_psr_runs(tmp_path, stair, 2, PSR_REJECTION, PSR_BYPASS)
+    assert measure.bench_psr(tmp_path)["psr_10ma_db"] == pytest.approx(-47.5)
+
+
+def test_psr_fails_when_a_reached_state_has_no_operating_point(tmp_path):
+    rejection = dict(PSR_REJECTION)
+    del rejection[(20.0, 2)]
+    write_psr_runs(tmp_path, PSR_STAIR, 2, rejection, PSR_BYPASS)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psr(tmp_path)
+
+
+def test_psr_prints_the_state_that_the_operating_point_holds(tmp_path):
+    write_psr_runs(tmp_path, PSR_STAIR, 2, PSR_REJECTION, PSR_BYPASS, released={(20.0, 2): 1})
+    figures = measure.bench_psr(tmp_path)
+    assert figures["state_20ma_start"] == 1
+    assert figures["psr_20ma_db"] == pytest.approx(-44.0)
+
+
+def test_psr_refuses_a_broken_thermometer_code():
+    with pytest.raises(measure.MeasureError):
+        measure.detector_state([0.0, 1.8, 0.0], 1.8)
+    assert measure.detector_state([1.8, 1.8, 0.1], 1.8) == 2
+
+
+def test_step_undershoot_of_a_known_dip(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    vout = 1.2 - 0.15 * np.exp(-((time - 1.06e-6) / 20e-9) ** 2)
+    write_table(tmp_path / "step.txt", ["time", "v(vout)"], np.column_stack([time, vout]))
+    assert measure.bench_step(tmp_path)["undershoot_mv"] == pytest.approx(150.0, abs=0.5)
+
+
+def test_iq_of_a_known_supply_current(tmp_path):
+    time = np.linspace(0, 50e-6, 501)
+    supply = 0.1e-3 + 55e-6 + 5e-6 * np.sin(2 * np.pi * time / 10e-6)
+    write_table(tmp_path / "iq.txt", ["time", "supply_current"], np.column_stack([time, supply]))
+    assert measure.bench_iq(tmp_path)["ignd_ua"] == pytest.approx(55.0, abs=0.05)
+
+
+def test_line_difference_sign(tmp_path):
+    write_table(tmp_path / "line.txt", ["vin_set", "v(vout)"], [[1.8, 1.2010], [1.5, 1.1975]])
+    assert measure.bench_line(tmp_path)["dv_mv"] == pytest.approx(-3.5)
+
+
+def test_startup_keeps_the_larger_error_with_its_sign(tmp_path):
+    time = np.linspace(0, 20e-6, 201)
+    write_table(tmp_path / "startup_0.1m.txt", ["time", "v(vout)"], np.column_stack([time, np.full(201, 1.203)]))
+    write_table(tmp_path / "startup_20m.txt", ["time", "v(vout)"], np.column_stack([time, np.full(201, 1.19)]))
+    assert measure.bench_startup(tmp_path)["vout_err_mv"] == pytest.approx(-10.0)
+
+
+def test_command_line_fails_without_a_folder(capsys):
+    assert measure.main(["measure.py", "dc", "/nonexistent/folder"]) == 2
+    assert measure.main(["measure.py", "nobench"]) == 2
+
+
+def ripple_db(capacitance, optimum, slope, quadrature):
+    return 10 * np.log10((slope * (capacitance - optimum)) ** 2 + quadrature ** 2)
+
+
+def test_cancellation_fit_finds_a_known_null():
+    capacitance = np.array([8, 12, 16, 18, 20, 22, 25, 32, 40]) * 1e-15
+    rejection = ripple_db(capacitance, 19.3e-15, 1e12, 2e-3)
+    optimum, floor_db = measure.cancellation_fit(capacitance, rejection)
+    assert optimum == pytest.approx(19.3e-15, rel=0.01)
+    assert floor_db == pytest.approx(20 * math.log10(2e-3), abs=0.3)
+
+
+def test_cancellation_fit_ignores_the_order_of_points():
+    capacitance = np.array([40, 8, 22, 16, 25, 12, 20, 18, 32]) * 1e-15
+    rejection = ripple_db(capacitance, 19.3e-15, 1e12, 2e-3)
+    assert measure.cancellation_fit(capacitance, rejection)[0] == pytest.approx(19.3e-15, rel=0.01)
+
+
+def test_cancellation_fit_fails_when_the_null_is_off_the_sweep():
+    capacitance = np.array([8, 12, 16, 18]) * 1e-15
+    with pytest.raises(measure.MeasureError):
+        measure.cancellation_fit(capacitance, ripple_db(capacitance, 30e-15, 1e12, 2e-3))

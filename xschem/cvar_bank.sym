@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 60 {}
+T {@symname} -60 65 0 0 0.25 0.25 {}
+T {@name} -60 -40 0 0 0.25 0.25 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VIN dir=inout}
+T {VIN} -75 -5 0 0 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=CAP dir=inout}
+T {CAP} -75 15 0 0 0.15 0.15 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=S1 dir=in}
+T {S1} -75 35 0 0 0.15 0.15 {}
+L 4 100 0 80 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=S2 dir=in}
+T {S2} 75 -5 0 1 0.15 0.15 {}
+L 4 100 20 80 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=S3 dir=in}
+T {S3} 75 15 0 1 0.15 0.15 {}
+L 4 100 40 80 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
+T {VSS} 75 35 0 1 0.15 0.15 {}
