@@ -39,7 +39,7 @@ test: setup netlists
 # the main job: every whole-circuit bench once at tt
 BENCHES := dc psr loop startup step iq line tge
 table: setup netlists
-	@for bench in $(BENCHES); do signoff sim signoff/ldo.toml $$bench --corner tt --samples 0 || exit 1; done
+	signoff sim signoff/ldo.toml $(BENCHES) --corner tt --samples 0 --out build/table
 
 # design runs outside CI; each prints its figures, recorded in doc/design-runs.md
 SIM := signoff sim signoff/ldo.toml

@@ -1,4 +1,3 @@
-* current amplifier with its loop-break probe
 .subckt cac VIN VSS EN BYP CAP VG IB tge_vac=0 tge_iac=0
 xcore VIN VSS EN BYP CAP VG IB ta tb cac_core
 * tge probe: the loop-break pins of the core are its only link

@@ -1,4 +1,3 @@
-* lipcaplessldo top level
 .include cac.spice
 
 .subckt ldo VIN VOUT VREF EN BYP VSS loop_vac=0 loop_iac=0 tge_vac=0 tge_iac=0

@@ -270,11 +270,19 @@ def bench_step(folder, step_start=1e-6, step_time=500e-9, load_high=20e-3):
         gate = column(table, "gate_current")
         figures["gate_sink_peak_ua"] = float(-gate[after].min() * 1e6)
     if "pass_current" in table:
+        # the pass current is the supply current less its rest value before the step
         load = np.interp(time, [step_start, step_start + step_time], [0.1e-3, load_high])
-        meets = np.where(after & (column(table, "pass_current") >= load))[0]
-        if len(meets) == 0:
-            raise MeasureError("pass current never meets the load")
-        figures["pass_meets_load_ns"] = float((time[meets[0]] - step_start) * 1e9)
+        supply = column(table, "pass_current")
+        passing = supply - (value_at(time, supply, step_start) - 0.1e-3)
+        deficit = np.where(after, load - passing, 0.0)
+        behind = np.where(deficit > 0.01 * (load_high - 0.1e-3))[0]
+        if len(behind) == 0:
+            figures["pass_meets_load_ns"] = 0.0
+        else:
+            caught = np.where((np.arange(len(time)) > behind[0]) & (deficit <= 0.001 * (load_high - 0.1e-3)))[0]
+            if len(caught) == 0:
+                raise MeasureError("pass current never meets the load")
+            figures["pass_meets_load_ns"] = float((time[caught[0]] - step_start) * 1e9)
     return figures
 
 

@@ -199,6 +199,16 @@ def test_step_undershoot_of_a_known_dip(tmp_path):
     assert measure.bench_step(tmp_path)["undershoot_mv"] == pytest.approx(150.0, abs=0.5)
 
 
+def test_step_time_at_which_a_lagging_pass_current_meets_the_load(tmp_path):
+    time = np.linspace(0, 3e-6, 30001)
+    load = np.interp(time, [1e-6, 1.5e-6], [0.1e-3, 20e-3])
+    lagged = np.interp(time - 40e-9, [1e-6, 1.5e-6], [0.1e-3, 20e-3])
+    supply = 50e-6 + np.where(time < 1.52e-6, lagged, load)
+    vout = np.full_like(time, 1.2)
+    write_table(tmp_path / "step.txt", ["time", "v(vout)", "pass_current"], np.column_stack([time, vout, supply]))
+    assert measure.bench_step(tmp_path)["pass_meets_load_ns"] == pytest.approx(520.0, abs=2.0)
+
+
 def test_iq_of_a_known_supply_current(tmp_path):
     time = np.linspace(0, 50e-6, 501)
     supply = 0.1e-3 + 55e-6 + 5e-6 * np.sin(2 * np.pi * time / 10e-6)

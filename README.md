@@ -14,7 +14,20 @@ lipcaplessldo is a capacitor-less 1.2 V low-dropout regulator for IHP SG13G2, bu
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic: every block as transistors, with the kit's junction-area formulas and estimated wire loads, in `signoff run signoff/ldo.toml` of the first whole-regulator commit. The design is a first cut at tt; the corners and mismatch close next, and every row not met is on signoff/pending.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| rejection at 100 kHz, worst of 0.1 to 20 mA, enhancer active (dB) | at most -30 | -52.8 | no operating point | -43.6 | -49.2 |
+| rejection at 100 kHz and 10 mA (dB) | at most -30 | -59.2 | no operating point | -47.6 | -51.2 |
+| enhancer gain at 1, 10 and 20 mA (dB) | at least 8 | 19.3, 23.6, 18.3 | no operating point | 19.8, 16.7, 15.8 | 14.3, 16.6, 19.6 |
+| phase margin, worst of 0.1 to 20 mA (deg) | at least 45 | 43.7 | 39.9 | 41.5 | 47.1 |
+| TGE loop phase margin, worst C_var state (deg) | at least 45 | 80.1 | 96.6 | 82.0 | 78.9 |
+| output error after start-up (mV) | within 36 | -2.3 | -6.8 | -1.1 | 5.5 |
+| undershoot, 0.1 to 20 mA in 500 ns (mV) | at most 200 | 208 | 179 | 257 | 274 |
+| ground current at 0.1 mA (uA) | at most 80 | 46.7 | | | |
+
+At tt the output error without mismatch is -1.7 to -2.3 mV over load and the output at 1.5 V input is 0.28 mV below that at 1.8 V with 20 mA (`signoff sim signoff/ldo.toml dc line --corner tt`, schematic). The mismatch rows and the 1.5 V row at the slow corners have no figure yet, because their operating points are not found.
 
 ## Ports
 
@@ -36,7 +49,7 @@ RESULTS_TABLE
 | `ldo_ea` | xschem | push-pull error amplifier with a cross-coupled common-gate input and class-AB tails, Cc into the pull-down cascode |
 | `ldo_pass` | xschem | 3.6 mm PMOS pass device, rhigh divider, feedforward MIM |
 | `cac` | spice/cac.spice | current amplifier with its loop-break probe |
-| `cac_core` | xschem | two-stage current amplifier, gain 50, TGE loop, DC servo |
+| `cac_core` | xschem | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica that cancels the DC (no stage-1 servo yet) |
 | `cvar_bank` | xschem | C_var: base section and three switched sections of PMOS gate capacitors |
 | `region_det` | xschem | V_TRIG replica, three ratioed comparators with hysteresis, gated output drivers |
 
@@ -53,8 +66,10 @@ Two commands set up and run everything on a fresh machine with the chip tools (n
 
 `signoff` is the project's sign-off tool and must be installed; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of rows and parts not met or not built yet, which CI prints.
 
-Design runs too long for CI are make targets (`make cvar-sweep`, `make review-r1` to `make review-r13`); their results are recorded in doc/design-runs.md.
+Design runs too long for CI are make targets (`make cvar-sweep`, `make review-r1` to `make review-r13`); their results are recorded in doc/design-runs.md, and the design review's findings with the run that covers each in doc/design_review.rst. Each design failure met on the way has a note in doc/failures.
+
+Every bench works on the whole regulator except `tge` and `ea_transfer`, which drive the current amplifier and the error amplifier alone with the bias block and an ideal source on the gate. The whole-regulator benches include build/nodeset.inc, the operating-point guesses that `make netlists` writes with tools/nodesets.py.
 
 ## Simulation set-up
 
-Every deck runs with `gear reltol=1e-4 rshunt=1e12`. The shunt of 1 pS from every node to ground is a convergence aid: without it the operating points of the current amplifier and the bias block fail at the slow corner. At the pass gate it is four orders below the 0.3 uS conductance budget.
+Every deck runs with `gear reltol=1e-4`. Operating points of the whole regulator start from the guesses in build/nodeset.inc, taken from start-up transients at 10 mA for the three supplies of the corners; without them Newton's method fails at some loads (doc/failures/operating-point-guesses.md). Where a guess is still too far, ngspice falls back to stepping or to its transient start, and signoff notes it.

@@ -1,0 +1,40 @@
+# Design runs
+
+These are the runs outside CI that the design review asks for, with what each printed. Every figure comes from the schematic (transistors, the kit's junction-area formulas, estimated wire loads) of the first whole-regulator cut. Runs not yet made are named as such.
+
+## CI
+
+The whole `bash .ci/run` on a clean clone took 775 s on 8 cores (R9): 697 s for the spec check, with 120 `dc` samples and `psr` at four corners as the longest parts, and 53 s for the planted fault. The verdict was SIGNOFF OPEN. Measured per run, `psr` took 37 to 50 s at tt against its 60 s budget, while some `dc` mismatch samples took up to 55 s against 10 s, because their operating points fall back to stepping (see doc/failures/operating-point-guesses.md).
+
+## C_var sweep
+
+`make cvar-sweep` sweeps the total C_var by an ideal capacitor added beside the bank, in whatever state the detector holds, and fits the null of the 100 kHz rejection. The table gives the optimum C_var in fF at 0.1, 1, 10 and 20 mA and the rejection floor at the null.
+
+| corner, supply | 0.1 mA | 1 mA | 10 mA | 20 mA | floor (dB) |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 22.5 | 22.6 | 24.1 | 26.4 | -58.5 to -59.2 |
+| tt, 1.62 V | 22.7 | 23.0 | 27.0 | 34.6 | -57.6 to -58.8 |
+| ss_hot, 1.8 V | 22.6 | 22.8 | 24.7 | 28.1 | -53.2 to -53.7 |
+| ss_hot, 1.62 V | 22.9 | 23.3 | 28.9 | no null from 6 to 50 fF | -52.9 to -53.5 |
+
+The runs at tt and 1.98 V, at ss_hot and 1.98 V and at all three supplies of ss_cold had not finished after 12 minutes each, because their operating points fall back to stepping with the guesses of other supplies, and were stopped; they have no figures yet. At ss_hot, 1.62 V and 20 mA the bank meter read zero, so that point is suspect as well as unfitted.
+
+The base section was set from the tt row: 11 units (24.1 fF), within 7 % of the optimum from 0.1 to 10 mA at tt. The sections add 4, 6 and 8 units (states of 24.1, 32.9, 46 and 64 fF, 1.36 to 1.40 apart). The detector thresholds are still those of its first cut (K near 0.6, 0.87 and 1.17 against the pass device's overdrive); they are not yet set from this sweep, which is listed in signoff/pending with the corners.
+
+## Findings
+
+| finding | run | result |
+|---|---|---|
+| R1 | `step` at every corner in CI (`make review-r1` at tt) | undershoot 208 mV at tt, 179 at ss_cold, 257 at ss_hot, 274 at ff_hot; peak gate sink 24.8, 24.4, 29.0 and 26.3 uA; the pass current (supply current less its rest value) meets the load 47.5 ns after the step starts at tt. The row is missed. |
+| R2 | `make review-r2` (Cc from 1 to 6 pF at 0.1 mA) | not run yet: it was stopped with the C_var sweep for time. |
+| R3 | `make review-r3` (VIN 1.4 to 2.0 V at ss_cold and ff_hot) | at 20 mA, the least margin of V_SD over its saturation voltage among the tails, followers, common-gate devices, mirrors and output devices of `ldo_ea`. At ss_cold it is 68 to 76 mV (the pull-down mirror) from 1.5 to 2.0 V, with the tails 129 mV or more; at 1.4 V the pull-down cascode is 45 mV into triode. At ff_hot it is 92 to 93 mV (the pull-up mirror) from 1.5 to 2.0 V, and 19 mV at 1.4 V. The point at ss_cold and 1.8 V found no operating point. |
+| R4, R5 | `psr` at every corner in CI | worst rejection -52.8 dB at tt, -43.6 at ss_hot, -49.2 at ff_hot; at ss_cold no operating point is found. |
+| R6 | `make review-r6` (current amplifier alone, gate at its 20 mA level, 30 mismatch seeds) | 29 samples printed: DC current into the gate of mean +181 nA and sigma 886 nA, from -1.45 to +2.05 uA. With no servo this misses the 150 nA budget at 3 sigma by far. The run at the 0.1 mA gate level printed no sample. |
+| R7 | `make review-r7` (divider alone, 30 seeds) | output error of mean -0.34 mV and sigma 2.30 mV, 6.9 mV at 3 sigma against the 6 mV budget. |
+| R8 | `dc` over 30 samples at every corner in CI | 59 of 120 samples find no operating point, so the rows have no figure. |
+| R9 | the whole CI | 775 s, above. |
+| R10 | `loop` and `tge` in CI | phase margin 43.7 deg at tt (55.7, 45.0, 43.7 and 51.9 at 0.1, 1, 10 and 20 mA), 39.9 at ss_cold, 41.5 at ss_hot, 47.1 at ff_hot; TGE margin 80.1 deg at tt and at least 78.9 at every corner. |
+| R11 | `make review-r11` (C_var swept at tt) | the floor near the optimum is -58.5 to -59.2 dB from 0.1 to 20 mA, so the in-phase conductance at the gate leaves more than 20 dB of improvement. |
+| R12 | `psr` at tt in CI | -59.2 dB at 10 mA, below the -40 dB stretch. |
+| R13 | `make review-r13` (amplifier output current against input error, gate held at VIN - 0.65 V) | at ss_cold -5.91, -1.89, -0.39, +0.37, +1.12, +2.61 and +6.21 uA for -100, -30, -10, 0, +10, +30 and +100 mV; at ff_hot -5.70, -1.69, -0.43, +0.20, +0.83, +2.09 and +6.00 uA. Single-valued and monotonic at both corners; each point is an operating point of its own, not a sweep in both directions. |
+| C1 | `psr` in CI | every load reached from below and from above held state 0 at tt; start-up at 20 mA left S1 high after 30 us, which no operating point holds, so the figure uses state 0 (doc/failures/psr-state-not-held.md). |
