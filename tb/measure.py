@@ -156,12 +156,11 @@ def pm_of_runs(voltage_file, current_file):
     return phase_margin(frequency, gain)
 
 
-def bench_loop(folder):
+def margin_figures(folder, runs):
+    """Phase margin and crossover of each pair of probe runs, named by label, and the worst margin."""
     figures, margins = {}, []
-    for load in LOADS_MA:
-        label = load_label(load)
-        runs = f"loop_{deck_label(load)}"
-        margin, crossover = pm_of_runs(folder / f"{runs}_v.txt", folder / f"{runs}_i.txt")
+    for label, stem in runs:
+        margin, crossover = pm_of_runs(folder / f"{stem}_v.txt", folder / f"{stem}_i.txt")
         figures[f"pm_{label}_deg"] = margin
         figures[f"fc_{label}_mhz"] = crossover / 1e6
         margins.append(margin)
@@ -169,15 +168,12 @@ def bench_loop(folder):
     return figures
 
 
+def bench_loop(folder):
+    return margin_figures(folder, [(load_label(load), f"loop_{deck_label(load)}") for load in LOADS_MA])
+
+
 def bench_tge(folder):
-    figures, margins = {}, []
-    for state in range(4):
-        margin, crossover = pm_of_runs(folder / f"tge_s{state}_v.txt", folder / f"tge_s{state}_i.txt")
-        figures[f"pm_s{state}_deg"] = margin
-        figures[f"fc_s{state}_mhz"] = crossover / 1e6
-        margins.append(margin)
-    figures["pm_min_deg"] = worst(margins, False)
-    return figures
+    return margin_figures(folder, [(f"s{state}", f"tge_s{state}") for state in range(4)])
 
 
 STAIRCASE_UP = {0.1: 29.9e-6, 1.0: 59.9e-6, 10.0: 89.9e-6, 20.0: 119.9e-6}

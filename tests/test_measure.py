@@ -121,7 +121,6 @@ def write_psr_runs(folder, stair_states, start_state, rejection, bypass, release
     released = released or {}
     """Bench files for psr: staircase states by load and way, and rejection by load and state."""
     levels = lambda state: [1.8 if state > i else 0.0 for i in range(3)]
-    times = sorted({**measure.STAIRCASE_UP, **measure.STAIRCASE_DOWN}.items(), key=lambda item: item[1])
     rows = []
     for load, at in measure.STAIRCASE_UP.items():
         rows.append([at - 1e-6, 1.8] + levels(stair_states[(load, "up")]))
