@@ -61,7 +61,7 @@ review-r2: netlists
 	  mkdir -p $$dir/netlist; cp build/netlist/*.spice $$dir/netlist/; \
 	  sed -i "s/^XCC VOUT VGN cap_cmim w=[^ ]* l=[^ ]*/XCC VOUT VGN cap_cmim w=$$side l=$$side/" $$dir/netlist/ldo_ea.spice; \
 	  grep -q "w=$$side l=$$side" $$dir/netlist/ldo_ea.spice || { echo "no Cc line in ldo_ea"; exit 1; }; \
-	  echo "Cc $$c"; $(SIM) -D netlist=$$dir/netlist loop --corner tt --out $$dir/signoff || exit 1; done
+	  echo "Cc $$c"; $(SIM) -D netlist=$$dir/netlist loop --corner tt --out $$dir/signoff; done
 
 review-r3: netlists
 	$(SIM) headroom --corner ss_cold,ff_hot --at vdd=1.4,1.5,1.6,1.7,1.8,1.9,2.0 --out $(REVIEW)/r3

@@ -247,12 +247,12 @@ N 20 770 20 750 {lab=VGP}
 C {lab_pin.sym} 20 750 0 0 {name=l99 sig_type=std_logic lab=VGP}
 N 20 800 40 800 {lab=VIN}
 C {lab_pin.sym} 40 800 0 1 {name=l100 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 260 800 0 0 {name=CC model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 800 0 0 {name=CC model=cap_cmim w=44.4u l=44.4u m=1 spiceprefix=X}
 N 260 770 260 750 {lab=VOUT}
 C {lab_pin.sym} 260 750 0 0 {name=l101 sig_type=std_logic lab=VOUT}
 N 260 830 260 850 {lab=VGN}
 C {lab_pin.sym} 260 850 0 0 {name=l102 sig_type=std_logic lab=VGN}
-T {cc into the pull-down cascode source, which is ground-referred so vin ripple stays off vout} 220 862 0 0 0.15 0.15 {}
+T {3 pF into the ground-referred pull-down cascode source keeps vin ripple off vout; the 1 to 6 pF sweep peaks here} 220 862 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MNBC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 540 830 540 850 {lab=NBC}
 C {lab_pin.sym} 540 850 0 0 {name=l103 sig_type=std_logic lab=NBC}

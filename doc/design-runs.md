@@ -26,7 +26,7 @@ The base section was set from the tt row: 11 units (24.1 fF), within 7 % of the 
 | finding | run | result |
 |---|---|---|
 | R1 | `step` at every corner in CI (`make review-r1` at tt) | undershoot 208 mV at tt, 179 at ss_cold, 257 at ss_hot, 274 at ff_hot; peak gate sink 24.8, 24.4, 29.0 and 26.3 uA; the pass current (supply current less its rest value) meets the load 47.5 ns after the step starts at tt. The row is missed. |
-| R2 | `make review-r2` (Cc from 1 to 6 pF at 0.1 mA) | not run yet: it was stopped with the C_var sweep for time. |
+| R2 | `make review-r2` (Cc from 1 to 6 pF, `loop` at tt) | phase margin at 0.1, 1, 10 and 20 mA: 19.2, 52.5, 97.2, 105.2 deg at 1 pF; 38.4, 70.4, 65.9, 72.8 at 2 pF; 51.6, 54.7, 50.1, 57.8 at 3 pF; 55.8, 43.1, 42.6, 50.8 at 4 pF; 53.5, 35.6, 38.1, 46.7 at 5 pF; 48.9, 30.6, 35.2, 44.1 at 6 pF. Light load wants more Cc and the middle loads less; the worst margin peaks at 3 pF, where Cc now is (it was 3.75 pF, 43.7 deg). The undershoot at tt grew from 208 to 238 mV with it. |
 | R3 | `make review-r3` (VIN 1.4 to 2.0 V at ss_cold and ff_hot) | at 20 mA, the least margin of V_SD over its saturation voltage among the tails, followers, common-gate devices, mirrors and output devices of `ldo_ea`. At ss_cold it is 68 to 76 mV (the pull-down mirror) from 1.5 to 2.0 V, with the tails 129 mV or more; at 1.4 V the pull-down cascode is 45 mV into triode. At ff_hot it is 92 to 93 mV (the pull-up mirror) from 1.5 to 2.0 V, and 19 mV at 1.4 V. The point at ss_cold and 1.8 V found no operating point. |
 | R4, R5 | `psr` at every corner in CI | worst rejection -52.8 dB at tt, -43.6 at ss_hot, -49.2 at ff_hot; at ss_cold no operating point is found. |
 | R6 | `make review-r6` (current amplifier alone, gate at its 20 mA level, 30 mismatch seeds) | 29 samples printed: DC current into the gate of mean +181 nA and sigma 886 nA, from -1.45 to +2.05 uA. With no servo this misses the 150 nA budget at 3 sigma by far. The run at the 0.1 mA gate level printed no sample. |
