@@ -15,7 +15,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R1
      - A 0.1 to 20 mA step in 500 ns drains 100 pF within about 32 ns, before a class-AB output with a small rest current has moved the gate.
      - blocks ``undershoot``
-     - 6 uA of fixed rest current in each output branch, Cc on the ground-referred output cascode, feedforward capacitor on the divider. The first cut still undershoots by 208 mV at tt, so the row stays open.
+     - 6 uA of fixed rest current in each output branch, Cc on the ground-referred output cascode, feedforward capacitor on the divider. The first cut still undershoots by 238 mV at tt, so the row stays open.
      - row ``undershoot``; ``make review-r1`` (undershoot, peak gate sink, time at which the supply current meets the load)
    * - R2
      - Cc into a follower-driven common-gate node loses its lead, and on the other node makes a right-half-plane zero.

@@ -14,20 +14,21 @@ lipcaplessldo is a capacitor-less 1.2 V low-dropout regulator for IHP SG13G2, bu
 
 ## Results
 
-The figures below come from the schematic: every block as transistors, with the kit's junction-area formulas and estimated wire loads, in `signoff run signoff/ldo.toml` of the first whole-regulator commit. The design is a first cut at tt; the corners and mismatch close next, and every row not met is on signoff/pending.
+The figures below come from the schematic: every block as transistors, with the kit's junction-area formulas and estimated wire loads, in `signoff run signoff/ldo.toml` of the commit that set Cc to 3 pF. The design is a first cut at tt; the corners and mismatch close next, and every row not met is on signoff/pending.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| rejection at 100 kHz, worst of 0.1 to 20 mA, enhancer active (dB) | at most -30 | -52.8 | no operating point | -43.6 | -49.2 |
-| rejection at 100 kHz and 10 mA (dB) | at most -30 | -59.2 | no operating point | -47.6 | -51.2 |
-| enhancer gain at 1, 10 and 20 mA (dB) | at least 8 | 19.3, 23.6, 18.3 | no operating point | 19.8, 16.7, 15.8 | 14.3, 16.6, 19.6 |
-| phase margin, worst of 0.1 to 20 mA (deg) | at least 45 | 43.7 | 39.9 | 41.5 | 47.1 |
+| rejection at 100 kHz, worst of 0.1 to 20 mA, enhancer active (dB) | at most -30 | -53.8 | -41.9 | -43.2 | -48.9 |
+| rejection at 100 kHz and 10 mA (dB) | at most -30 | -59.6 | -41.9 | -47.1 | -50.9 |
+| enhancer gain at 1, 10 and 20 mA (dB) | at least 8 | 18.5, 24.0, 19.1 | 9.0, 6.8, 21.5 | 20.7, 16.0, 15.3 | 13.8, 16.2, 19.5 |
+| phase margin, worst of 0.1 to 20 mA (deg) | at least 45 | 50.1 | 48.9 | 50.3 | 48.5 |
 | TGE loop phase margin, worst C_var state (deg) | at least 45 | 80.1 | 96.6 | 82.0 | 78.9 |
 | output error after start-up (mV) | within 36 | -2.3 | -6.8 | -1.1 | 5.5 |
-| undershoot, 0.1 to 20 mA in 500 ns (mV) | at most 200 | 208 | 179 | 257 | 274 |
+| undershoot, 0.1 to 20 mA in 500 ns (mV) | at most 200 | 238 | 205 | 298 | 318 |
+| output at 1.5 V less output at 1.8 V, 20 mA (mV) | within 12 | | no operating point | -0.54 | |
 | ground current at 0.1 mA (uA) | at most 80 | 46.7 | | | |
 
-At tt the output error without mismatch is -1.7 to -2.3 mV over load and the output at 1.5 V input is 0.28 mV below that at 1.8 V with 20 mA (`signoff sim signoff/ldo.toml dc line --corner tt`, schematic). The mismatch rows and the 1.5 V row at the slow corners have no figure yet, because their operating points are not found.
+At tt the output error without mismatch is -1.7 to -2.3 mV over load (`signoff sim signoff/ldo.toml dc --corner tt --samples 0`, schematic, before Cc was set to 3 pF). The mismatch rows have no figure yet, because about half of their samples find no operating point.
 
 ## Ports
 

@@ -4,11 +4,11 @@ These are the runs outside CI that the design review asks for, with what each pr
 
 ## CI
 
-The whole `bash .ci/run` on a clean clone took 775 s on 8 cores (R9): 697 s for the spec check, with 120 `dc` samples and `psr` at four corners as the longest parts, and 53 s for the planted fault. The verdict was SIGNOFF OPEN. Measured per run, `psr` took 37 to 50 s at tt against its 60 s budget, while some `dc` mismatch samples took up to 55 s against 10 s, because their operating points fall back to stepping (see doc/failures/operating-point-guesses.md).
+The whole `bash .ci/run` on a clean clone took 655 s on 8 cores (R9): 584 s for the spec check, with 120 `dc` samples and `psr` at four corners as the longest parts, and 50 s for the planted fault. The verdict was SIGNOFF OPEN. Measured per run, `psr` took 37 to 50 s at tt against its 60 s budget, while some `dc` mismatch samples took up to 55 s against 10 s, because their operating points fall back to stepping (see doc/failures/operating-point-guesses.md).
 
 ## C_var sweep
 
-`make cvar-sweep` sweeps the total C_var by an ideal capacitor added beside the bank, in whatever state the detector holds, and fits the null of the 100 kHz rejection. The table gives the optimum C_var in fF at 0.1, 1, 10 and 20 mA and the rejection floor at the null.
+`make cvar-sweep` (run with Cc at 3.75 pF) sweeps the total C_var by an ideal capacitor added beside the bank, in whatever state the detector holds, and fits the null of the 100 kHz rejection. The table gives the optimum C_var in fF at 0.1, 1, 10 and 20 mA and the rejection floor at the null.
 
 | corner, supply | 0.1 mA | 1 mA | 10 mA | 20 mA | floor (dB) |
 |---|---|---|---|---|---|
@@ -25,16 +25,16 @@ The base section was set from the tt row: 11 units (24.1 fF), within 7 % of the 
 
 | finding | run | result |
 |---|---|---|
-| R1 | `step` at every corner in CI (`make review-r1` at tt) | undershoot 208 mV at tt, 179 at ss_cold, 257 at ss_hot, 274 at ff_hot; peak gate sink 24.8, 24.4, 29.0 and 26.3 uA; the pass current (supply current less its rest value) meets the load 47.5 ns after the step starts at tt. The row is missed. |
+| R1 | `step` at every corner in CI (`make review-r1` at tt) | with Cc at 3.75 pF: undershoot 208 mV at tt, 179 at ss_cold, 257 at ss_hot, 274 at ff_hot, peak gate sink 24.8, 24.4, 29.0 and 26.3 uA, and the pass current (supply current less its rest value) meeting the load 47.5 ns after the step starts at tt. With Cc at 3 pF: 238, 205, 298 and 318 mV, and at tt a peak sink of 22.0 uA and 54.5 ns. The row is missed. |
 | R2 | `make review-r2` (Cc from 1 to 6 pF, `loop` at tt) | phase margin at 0.1, 1, 10 and 20 mA: 19.2, 52.5, 97.2, 105.2 deg at 1 pF; 38.4, 70.4, 65.9, 72.8 at 2 pF; 51.6, 54.7, 50.1, 57.8 at 3 pF; 55.8, 43.1, 42.6, 50.8 at 4 pF; 53.5, 35.6, 38.1, 46.7 at 5 pF; 48.9, 30.6, 35.2, 44.1 at 6 pF. Light load wants more Cc and the middle loads less; the worst margin peaks at 3 pF, where Cc now is (it was 3.75 pF, 43.7 deg). The undershoot at tt grew from 208 to 238 mV with it. |
 | R3 | `make review-r3` (VIN 1.4 to 2.0 V at ss_cold and ff_hot) | at 20 mA, the least margin of V_SD over its saturation voltage among the tails, followers, common-gate devices, mirrors and output devices of `ldo_ea`. At ss_cold it is 68 to 76 mV (the pull-down mirror) from 1.5 to 2.0 V, with the tails 129 mV or more; at 1.4 V the pull-down cascode is 45 mV into triode. At ff_hot it is 92 to 93 mV (the pull-up mirror) from 1.5 to 2.0 V, and 19 mV at 1.4 V. The point at ss_cold and 1.8 V found no operating point. |
-| R4, R5 | `psr` at every corner in CI | worst rejection -52.8 dB at tt, -43.6 at ss_hot, -49.2 at ff_hot; at ss_cold no operating point is found. |
+| R4, R5 | `psr` at every corner in CI | worst rejection -53.8 dB at tt, -41.9 at ss_cold, -43.2 at ss_hot, -48.9 at ff_hot; enhancer gain at 10 mA 6.8 dB at ss_cold, where the detector is still in state 0, and 16 dB or more elsewhere. The load ramped in 0.5 mA steps is not run yet. |
 | R6 | `make review-r6` (current amplifier alone, gate at its 20 mA level, 30 mismatch seeds) | 29 samples printed: DC current into the gate of mean +181 nA and sigma 886 nA, from -1.45 to +2.05 uA. With no servo this misses the 150 nA budget at 3 sigma by far. The run at the 0.1 mA gate level printed no sample. |
 | R7 | `make review-r7` (divider alone, 30 seeds) | output error of mean -0.34 mV and sigma 2.30 mV, 6.9 mV at 3 sigma against the 6 mV budget. |
-| R8 | `dc` over 30 samples at every corner in CI | 59 of 120 samples find no operating point, so the rows have no figure. |
-| R9 | the whole CI | 775 s, above. |
-| R10 | `loop` and `tge` in CI | phase margin 43.7 deg at tt (55.7, 45.0, 43.7 and 51.9 at 0.1, 1, 10 and 20 mA), 39.9 at ss_cold, 41.5 at ss_hot, 47.1 at ff_hot; TGE margin 80.1 deg at tt and at least 78.9 at every corner. |
+| R8 | `dc` over 30 samples at every corner in CI | 63 of 120 samples find no operating point, so the rows have no figure. |
+| R9 | the whole CI | 655 s, above. |
+| R10 | `loop` and `tge` in CI | with Cc at 3 pF the phase margin is 50.1 deg at tt (51.6, 54.7, 50.1 and 57.8 at 0.1, 1, 10 and 20 mA), 48.9 at ss_cold, 50.3 at ss_hot, 48.5 at ff_hot; TGE margin 80.1 deg at tt and at least 78.9 at every corner. |
 | R11 | `make review-r11` (C_var swept at tt) | the floor near the optimum is -58.5 to -59.2 dB from 0.1 to 20 mA, so the in-phase conductance at the gate leaves more than 20 dB of improvement. |
-| R12 | `psr` at tt in CI | -59.2 dB at 10 mA, below the -40 dB stretch. |
+| R12 | `psr` at tt in CI | -59.6 dB at 10 mA, below the -40 dB stretch. |
 | R13 | `make review-r13` (amplifier output current against input error, gate held at VIN - 0.65 V) | at ss_cold -5.91, -1.89, -0.39, +0.37, +1.12, +2.61 and +6.21 uA for -100, -30, -10, 0, +10, +30 and +100 mV; at ff_hot -5.70, -1.69, -0.43, +0.20, +0.83, +2.09 and +6.00 uA. Single-valued and monotonic at both corners; each point is an operating point of its own, not a sweep in both directions. |
-| C1 | `psr` in CI | every load reached from below and from above held state 0 at tt; start-up at 20 mA left S1 high after 30 us, which no operating point holds, so the figure uses state 0 (doc/failures/psr-state-not-held.md). |
+| C1 | `psr` in CI | every load reached from below and from above held state 0 at tt, and 20 mA held state 2 from every side at ss_cold; start-up at 20 mA left S1 high after 30 us, which no operating point holds, so the figure uses state 0 (doc/failures/psr-state-not-held.md). |
