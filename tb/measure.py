@@ -255,7 +255,7 @@ def bench_startup(folder):
     return figures
 
 
-def bench_step(folder, step_start=1e-6, step_time=500e-9, load_high=20e-3):
+def bench_step(folder, step_start=1e-6, step_time=500e-9, load_low=0.1e-3, load_high=20e-3):
     table = read_table(folder / "step.txt")
     time = column(table, "time")
     vout = column(table, "v(vout)")
@@ -267,15 +267,16 @@ def bench_step(folder, step_start=1e-6, step_time=500e-9, load_high=20e-3):
         figures["gate_sink_peak_ua"] = float(-gate[after].min() * 1e6)
     if "pass_current" in table:
         # the pass current is the supply current less its rest value before the step
-        load = np.interp(time, [step_start, step_start + step_time], [0.1e-3, load_high])
+        span = load_high - load_low
+        load = np.interp(time, [step_start, step_start + step_time], [load_low, load_high])
         supply = column(table, "pass_current")
-        passing = supply - (value_at(time, supply, step_start) - 0.1e-3)
+        passing = supply - (value_at(time, supply, step_start) - load_low)
         deficit = np.where(after, load - passing, 0.0)
-        behind = np.where(deficit > 0.01 * (load_high - 0.1e-3))[0]
+        behind = np.where(deficit > 0.01 * span)[0]
         if len(behind) == 0:
             figures["pass_meets_load_ns"] = 0.0
         else:
-            caught = np.where((np.arange(len(time)) > behind[0]) & (deficit <= 0.001 * (load_high - 0.1e-3)))[0]
+            caught = np.where((np.arange(len(time)) > behind[0]) & (deficit <= 0.001 * span))[0]
             if len(caught) == 0:
                 raise MeasureError("pass current never meets the load")
             figures["pass_meets_load_ns"] = float((time[caught[0]] - step_start) * 1e9)
