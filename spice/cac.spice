@@ -1,5 +1,5 @@
-.subckt cac VIN VSS EN BYP CAP VG IB tge_vac=0 tge_iac=0
-xcore VIN VSS EN BYP CAP VG IB ta tb cac_core
+.subckt cac VIN VSS EN BYP CAP VG IB CREF tge_vac=0 tge_iac=0
+xcore VIN VSS EN BYP CAP VG IB ta tb CREF cac_core
 * tge probe: the loop-break pins of the core are its only link
 vtge ta tb dc 0 ac {tge_vac}
 itge 0 tb dc 0 ac {tge_iac}

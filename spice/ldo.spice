@@ -9,8 +9,8 @@ vloop vg_ea vg dc 0 ac {loop_vac}
 iloop 0 vg dc 0 ac {loop_iac}
 
 xpass VIN vg VOUT VFB VSS ldo_pass
-xcac VIN VSS EN BYP cap vg ib_cac cac tge_vac={tge_vac} tge_iac={tge_iac}
-xcvar VIN cap s1 s2 s3 VSS cvar_bank
+xcac VIN VSS EN BYP cap vg ib_cac cref cac tge_vac={tge_vac} tge_iac={tge_iac}
+xcvar VIN cap cref s1 s2 s3 VSS cvar_bank
 xdet VIN VSS EN BYP vg VOUT ib_det s1 s2 s3 region_det
 
 * estimated wire loads

@@ -17,7 +17,7 @@ cload vout 0 100p
 cextra vin xldo.cap 0
 
 * a second bank with its plate held at the regulator's CAP level gives C_var of the state in use
-xmeter vin meter xldo.s1 xldo.s2 xldo.s3 0 cvar_bank
+xmeter vin meter xldo.cref xldo.s1 xldo.s2 xldo.s3 0 cvar_bank
 vmeter meter 0 dc 0.4 ac 0
 
 .control

@@ -13,6 +13,7 @@ C {opin.sym} -300 100 0 0 {name=p6 lab=VG}
 C {ipin.sym} -300 120 0 0 {name=p7 lab=IB}
 C {opin.sym} -300 140 0 0 {name=p8 lab=TA}
 C {ipin.sym} -300 160 0 0 {name=p9 lab=TB}
+C {opin.sym} -300 180 0 0 {name=p10 lab=CREF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 -30 20 -50 {lab=BYPB}
 C {lab_pin.sym} 20 -50 0 0 {name=l1 sig_type=std_logic lab=BYPB}
@@ -200,8 +201,8 @@ N 280 600 300 600 {lab=VSS}
 C {lab_pin.sym} 300 600 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {0.15 uA sinks at the input and its replica} 220 662 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MSKR l=4u w=0.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 570 540 550 {lab=CAPR}
-C {lab_pin.sym} 540 550 0 0 {name=l81 sig_type=std_logic lab=CAPR}
+N 540 570 540 550 {lab=CREF}
+C {lab_pin.sym} 540 550 0 0 {name=l81 sig_type=std_logic lab=CREF}
 N 500 600 480 600 {lab=NB}
 C {lab_pin.sym} 480 600 0 0 {name=l82 sig_type=std_logic lab=NB}
 N 540 630 540 650 {lab=VSS}
@@ -223,8 +224,8 @@ N 1060 570 1060 550 {lab=D1R}
 C {lab_pin.sym} 1060 550 0 0 {name=l89 sig_type=std_logic lab=D1R}
 N 1020 600 1000 600 {lab=TB}
 C {lab_pin.sym} 1000 600 0 0 {name=l90 sig_type=std_logic lab=TB}
-N 1060 630 1060 650 {lab=CAPR}
-C {lab_pin.sym} 1060 650 0 0 {name=l91 sig_type=std_logic lab=CAPR}
+N 1060 630 1060 650 {lab=CREF}
+C {lab_pin.sym} 1060 650 0 0 {name=l91 sig_type=std_logic lab=CREF}
 N 1060 600 1080 600 {lab=VSS}
 C {lab_pin.sym} 1080 600 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=MTG l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

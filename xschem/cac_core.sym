@@ -37,3 +37,6 @@ T {TA} 75 35 0 1 0.15 0.15 {}
 L 4 100 60 80 60 {}
 B 5 97.5 57.5 102.5 62.5 {name=TB dir=in}
 T {TB} 75 55 0 1 0.15 0.15 {}
+L 4 100 80 80 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=CREF dir=out}
+T {CREF} 75 75 0 1 0.15 0.15 {}

@@ -6,6 +6,7 @@ S {}
 E {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -300 20 0 0 {name=p2 lab=CAP}
+C {ipin.sym} -300 30 0 0 {name=p7 lab=CREF}
 C {ipin.sym} -300 40 0 0 {name=p3 lab=S1}
 C {ipin.sym} -300 60 0 0 {name=p4 lab=S2}
 C {ipin.sym} -300 80 0 0 {name=p5 lab=S3}

@@ -17,8 +17,11 @@ L 4 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=CAP dir=inout}
 T {CAP} -75 15 0 0 0.15 0.15 {}
 L 4 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=S1 dir=in}
-T {S1} -75 35 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=CREF dir=in}
+T {CREF} -75 35 0 0 0.15 0.15 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=S1 dir=in}
+T {S1} -75 55 0 0 0.15 0.15 {}
 L 4 100 0 80 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=S2 dir=in}
 T {S2} 75 -5 0 1 0.15 0.15 {}

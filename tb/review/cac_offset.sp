@@ -10,8 +10,8 @@ lipcaplessldo review: DC current of the current amplifier into the gate over 30 
 .temp 27
 
 xbias vin 0 vin ib_ea ib_cac ib_det ldo_bias
-xcac vin 0 vin 0 cap vg ib_cac cac
-xcvar vin cap 0 0 0 0 cvar_bank
+xcac vin 0 vin 0 cap vg ib_cac cref cac
+xcvar vin cap cref 0 0 0 0 cvar_bank
 vin vin 0 1.8
 vg vg 0 {gate}
 xpa ib_ea ib_ea vin vin sg13_hv_pmos w=4u l=2u ng=1
