@@ -45,8 +45,12 @@ table: setup netlists
 SIM := signoff sim signoff/ldo.toml
 REVIEW := build/review
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-.PHONY: cvar-sweep review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 \
+.PHONY: modes cvar-sweep review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 \
 	review-r10 review-r11 review-r12 review-r13 crossings
+
+# every mode change under load: BYP and EN both ways, and a slow load ramp through the detector states
+modes: netlists
+	$(SIM) modes --corner tt,ss_cold,ss_hot,ff_hot --out $(REVIEW)/modes
 
 cvar-sweep: netlists
 	$(SIM) cvar_sweep --corner tt,ss_cold,ss_hot --at vdd=1.62,1.8,1.98 --out $(REVIEW)/cvar_sweep

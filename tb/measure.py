@@ -127,23 +127,44 @@ def deck_label(load_ma):
     return f"{load_ma:g}m"
 
 
+# end of each stair of tb/dc.sp, and the load it must hold there
+DC_READ = {0.1: 19.9e-6, 1.0: 27.9e-6, 10.0: 35.9e-6, 20.0: 43.9e-6}
+
+
 def bench_dc(folder):
     table = read_table(folder / "dc.txt")
-    errors = (column(table, "v(vout)") - VOUT_NOMINAL) * 1000.0
-    if len(errors) != len(LOADS_MA):
-        raise MeasureError(f"dc.txt has {len(errors)} operating points, not {len(LOADS_MA)}")
-    return {"vout_err_hi_mv": worst(errors, True), "vout_err_lo_mv": worst(errors, False)}
+    time = column(table, "time")
+    vout = column(table, "v(vout)")
+    stair = column(table, "v(stair)")
+    figures, errors = {}, []
+    for load, at in DC_READ.items():
+        held = value_at(time, stair, at) * 1000.0
+        if not math.isclose(held, load, rel_tol=1e-3):
+            raise MeasureError(f"the load at {at * 1e6:g} us is {held:g} mA, not {load:g} mA")
+        error = (value_at(time, vout, at) - VOUT_NOMINAL) * 1000.0
+        figures[f"vout_err_{load_label(load)}_mv"] = error
+        errors.append(error)
+    figures["vout_err_hi_mv"] = worst(errors, True)
+    figures["vout_err_lo_mv"] = worst(errors, False)
+    return figures
+
+
+# end of the 1.8 V plateau and of the 1.5 V plateau of tb/line.sp
+LINE_READ = {1.8: 19.9e-6, 1.5: 39.9e-6}
 
 
 def bench_line(folder):
     table = read_table(folder / "line.txt")
-    vin = column(table, "vin_set")
+    time = column(table, "time")
+    vin = column(table, "v(vin)")
     vout = column(table, "v(vout)")
-    low = np.isclose(vin, 1.5)
-    high = np.isclose(vin, 1.8)
-    if low.sum() != 1 or high.sum() != 1:
-        raise MeasureError("line.txt needs one point at 1.5 V and one at 1.8 V")
-    return {"dv_mv": float((vout[low][0] - vout[high][0]) * 1000.0)}
+    levels = {}
+    for supply, at in LINE_READ.items():
+        if not math.isclose(value_at(time, vin, at), supply, abs_tol=1e-3):
+            raise MeasureError(f"the input at {at * 1e6:g} us is not {supply} V")
+        levels[supply] = value_at(time, vout, at)
+    return {"vout_1p8v_v": levels[1.8], "vout_1p5v_v": levels[1.5],
+            "dv_mv": (levels[1.5] - levels[1.8]) * 1000.0}
 
 
 def pm_of_runs(voltage_file, current_file):
@@ -168,8 +189,12 @@ def margin_figures(folder, runs):
     return figures
 
 
+LOOP_LOADS_MA = (0.1, 0.3, 1.0, 2.0, 3.0, 5.0, 10.0, 20.0)
+
+
 def bench_loop(folder):
-    return margin_figures(folder, [(load_label(load), f"loop_{deck_label(load)}") for load in LOADS_MA])
+    return margin_figures(folder, [(f"{mode}_{load_label(load)}", f"loop_{mode}_{deck_label(load)}")
+                                   for mode in ("active", "bypass") for load in LOOP_LOADS_MA])
 
 
 def bench_tge(folder):
@@ -255,13 +280,25 @@ def bench_startup(folder):
     return figures
 
 
-def bench_step(folder, step_start=1e-6, step_time=500e-9, load_low=0.1e-3, load_high=20e-3):
+def bench_step(folder, step_start=1e-6, step_time=500e-9, load_low=0.1e-3, load_high=20e-3,
+               settle_window=0.5e-6, ring_window=1e-6):
+    """Undershoot, overshoot above the settled level after the dip, and the ringing left at the end."""
     table = read_table(folder / "step.txt")
     time = column(table, "time")
     vout = column(table, "v(vout)")
+    if time[-1] < step_start + step_time + settle_window + ring_window:
+        raise MeasureError("the run ends before the output can settle")
     before = value_at(time, vout, step_start)
-    after = (time >= step_start) & (time <= time[-1])
-    figures = {"undershoot_mv": float((before - vout[after].min()) * 1000.0)}
+    after = time >= step_start
+    lowest = int(np.argmin(np.where(after, vout, np.inf)))
+    settled = average(time, vout, time[-1] - settle_window, time[-1])
+    tail = time >= time[-1] - ring_window
+    figures = {
+        "undershoot_mv": float((before - vout[lowest]) * 1000.0),
+        "overshoot_mv": float((vout[lowest:].max() - settled) * 1000.0),
+        "settled_mv": float((settled - VOUT_NOMINAL) * 1000.0),
+        "ring_pp_mv": float((vout[tail].max() - vout[tail].min()) * 1000.0),
+    }
     if "gate_current" in table:
         gate = column(table, "gate_current")
         figures["gate_sink_peak_ua"] = float(-gate[after].min() * 1e6)
@@ -280,14 +317,92 @@ def bench_step(folder, step_start=1e-6, step_time=500e-9, load_low=0.1e-3, load_
             if len(caught) == 0:
                 raise MeasureError("pass current never meets the load")
             figures["pass_meets_load_ns"] = float((time[caught[0]] - step_start) * 1e9)
+    if "v(xldo.s1)" in table:
+        figures["state_end"] = state_at(table, time[-1])
     return figures
 
 
-def bench_iq(folder, start=20e-6, stop=40e-6, load=0.1e-3):
+def bench_iq(folder, start=40e-6, stop=50e-6, load=0.1e-3):
     table = read_table(folder / "iq.txt")
     time = column(table, "time")
     supply = average(time, column(table, "supply_current"), start, stop)
     return {"ignd_ua": (supply - load) * 1e6}
+
+
+def excursion(time, signal, reference_at, start, stop):
+    """The largest departure from the level at reference_at within start to stop, with its sign."""
+    if not time[0] <= reference_at <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start} to {stop} outside the run")
+    reference = value_at(time, signal, reference_at)
+    inside = (time >= start) & (time <= stop)
+    departure = signal[inside] - reference
+    return float(departure[np.argmax(np.abs(departure))])
+
+
+# edges of tb/modes.sp: the mode is changed at 20 us and changed back at 30 us
+MODE_EDGES = (20e-6, 30e-6)
+MODE_END = {"byp": 40e-6, "en": 45e-6}
+
+
+def mode_pin_checked(table, pin, high_between):
+    """The pin must be high between the edges exactly when asked, and low outside them otherwise."""
+    time = column(table, "time")
+    level = column(table, f"v({pin})")
+    supply = float(np.max(level))
+    inside = value_at(time, level, sum(MODE_EDGES) / 2) > supply / 2
+    outside = value_at(time, level, MODE_EDGES[0] - 1e-6) > supply / 2
+    if inside != high_between or outside == high_between:
+        raise MeasureError(f"{pin} does not change at the edges of the mode run")
+
+
+def state_changes(table):
+    """Times at which the detector state changes, with the states before and after."""
+    time = column(table, "time")
+    supply = column(table, "v(vin)")
+    switches = [column(table, f"v(xldo.s{i})") for i in (1, 2, 3)]
+    states = [detector_state([switch[k] for switch in switches], supply[k]) if supply[k] > 1.0 else 0
+              for k in range(len(time))]
+    return [(time[k], states[k - 1], states[k]) for k in range(1, len(time)) if states[k] != states[k - 1]]
+
+
+def bench_modes(folder, settle=0.2e-6, window=3e-6):
+    figures = {}
+    for load in (1.0, 20.0):
+        table = read_table(folder / f"modes_byp_{deck_label(load)}.txt")
+        mode_pin_checked(table, "byp", True)
+        time, vout = column(table, "time"), column(table, "v(vout)")
+        first, second = MODE_EDGES
+        figures[f"byp_high_{load_label(load)}_mv"] = 1000.0 * excursion(time, vout, first - 0.1e-6, first, second)
+        figures[f"byp_low_{load_label(load)}_mv"] = 1000.0 * excursion(time, vout, second - 0.1e-6, second,
+                                                                     MODE_END["byp"])
+    table = read_table(folder / "modes_en_20m.txt")
+    mode_pin_checked(table, "en", False)
+    time, vout = column(table, "time"), column(table, "v(vout)")
+    first, second = MODE_EDGES
+    before = value_at(time, vout, first - 0.1e-6)
+    falling = (time >= first) & (time <= second)
+    figures["en_low_rise_mv"] = float((vout[falling].max() - before) * 1000.0)
+    settled = value_at(time, vout, time[-1])
+    rising = time >= second
+    figures["en_high_overshoot_mv"] = float((vout[rising].max() - settled) * 1000.0)
+
+    table = read_table(folder / "modes_ramp.txt")
+    time, vout = column(table, "time"), column(table, "v(vout)")
+    steps, highest = [], 0
+    for at, old, new in state_changes(table):
+        if at < 15e-6:
+            continue
+        stop = min(at + window, time[-1])
+        value = 1000.0 * excursion(time, vout, at - settle, at, stop)
+        figures[f"ramp_s{old}_to_s{new}_{at * 1e6:.1f}us_mv"] = value
+        steps.append(value)
+        highest = max(highest, new)
+    figures["ramp_states_max"] = highest
+    figures["ramp_steps"] = len(steps)
+    figures["ramp_step_worst_mv"] = max(steps, key=abs) if steps else 0.0
+    figures["worst_mv"] = max([value for name, value in figures.items() if name.endswith("_mv")
+                               and not name.startswith("en_low")], key=abs)
+    return figures
 
 
 def cancellation_fit(capacitance, rejection_db):
@@ -335,7 +450,7 @@ def bench_cvar_sweep(folder):
 BENCHES = {
     "dc": bench_dc, "line": bench_line, "loop": bench_loop, "tge": bench_tge,
     "psr": bench_psr, "startup": bench_startup, "step": bench_step, "iq": bench_iq,
-    "cvar_sweep": bench_cvar_sweep,
+    "cvar_sweep": bench_cvar_sweep, "modes": bench_modes,
 }
 
 

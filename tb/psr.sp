@@ -33,6 +33,28 @@ set wr_singlescale
 set appendwrite
 shell rm -f psr_stair.txt psr_start.txt psr_op.txt psr_ac.txt psr_bypass.txt
 
+* start-up at full load
+alterparam iload=20m
+alterparam ramp=1
+reset
+tran 20n 30u 0 20n uic
+wrdata psr_start.txt v(vin) v(xldo.s1) v(xldo.s2) v(xldo.s3)
+let half = 0.5 * v(vin)[length(v(vin)) - 1]
+meas tran sa find v(xldo.s1) at=29.9u
+meas tran sb find v(xldo.s2) at=29.9u
+meas tran sc find v(xldo.s3) at=29.9u
+let state = (sa gt half) + (sb gt half) + (sc gt half)
+set start = "$&state"
+alterparam ramp=0
+alterparam iload=0
+
+* guesses of the hot corner at 1.62 V
+if $temp > 60
+  alterparam nodeset_hot=1
+end
+alterparam guess_load=0.1m
+reset
+
 * staircase up to 20 mA and back down, with the state at the end of each step
 tran 100n 210u 0 100n
 wrdata psr_stair.txt v(vin) v(xldo.s1) v(xldo.s2) v(xldo.s3)
@@ -47,23 +69,11 @@ foreach at 29.9u 59.9u 89.9u 119.9u 149.9u 179.9u 209.9u
   let step = step + 1
 end
 
-* start-up at full load
-alterparam iload=20m
-alterparam ramp=1
-reset
-tran 20n 30u 0 20n uic
-wrdata psr_start.txt v(vin) v(xldo.s1) v(xldo.s2) v(xldo.s3)
-let half = 0.5 * v(vin)[length(v(vin)) - 1]
-meas tran sa find v(xldo.s1) at=29.9u
-meas tran sb find v(xldo.s2) at=29.9u
-meas tran sc find v(xldo.s3) at=29.9u
-let state = (sa gt half) + (sb gt half) + (sc gt half)
-set start = "$&state"
-alterparam ramp=0
 
 * each state that a load was reached in, held in its operating point by nodesets
 foreach state $stair0 $stair6
   alterparam iload=0.1m
+  alterparam guess_load=0.1m
   let asked = $state
   if asked > 0
     alterparam n1=1
@@ -95,6 +105,7 @@ foreach state $stair0 $stair6
 end
 foreach state $stair1 $stair5
   alterparam iload=1m
+  alterparam guess_load=1m
   let asked = $state
   if asked > 0
     alterparam n1=1
@@ -126,6 +137,7 @@ foreach state $stair1 $stair5
 end
 foreach state $stair2 $stair4
   alterparam iload=10m
+  alterparam guess_load=10m
   let asked = $state
   if asked > 0
     alterparam n1=1
@@ -157,6 +169,7 @@ foreach state $stair2 $stair4
 end
 foreach state $stair3 $start
   alterparam iload=20m
+  alterparam guess_load=20m
   let asked = $state
   if asked > 0
     alterparam n1=1
@@ -192,8 +205,10 @@ alterparam n1=0
 alterparam n2=0
 alterparam n3=0
 alterparam bypass=1
+alterparam guess_bypass=1
 foreach load 0.1m 1m 10m 20m
   alterparam iload=$load
+  alterparam guess_load=$load
   reset
   ac lin 1 100k 100k
   let load_a = $load

@@ -89,11 +89,41 @@ def test_worst_in_both_orders():
         measure.worst([], True)
 
 
+def staircase(time, errors_mv, loads_ma=(0.1, 1.0, 10.0, 20.0)):
+    """Output and load of a dc run whose output holds each error from the middle of its stair on."""
+    vout = np.full_like(time, 1.0)
+    stair = np.full_like(time, loads_ma[0] * 1e-3)
+    for (load, at), error, shown in zip(measure.DC_READ.items(), errors_mv, loads_ma):
+        vout = np.where(time >= at - 4e-6, 1.2 + error / 1000.0, vout)
+        stair = np.where(time >= at - 7.9e-6, shown * 1e-3, stair)
+    return vout, stair
+
+
 def test_dc_highest_and_lowest_error(tmp_path):
-    shutil.copy(CASES / "dc_ok.txt", tmp_path / "dc.txt")
+    time = np.linspace(0, 44e-6, 2201)
+    vout, stair = staircase(time, [3.1, 1.0, -5.0, -2.2])
+    write_table(tmp_path / "dc.txt", ["time", "v(vout)", "v(stair)"], np.column_stack([time, vout, stair]))
     figures = measure.bench_dc(tmp_path)
     assert figures["vout_err_hi_mv"] == pytest.approx(3.1)
     assert figures["vout_err_lo_mv"] == pytest.approx(-5.0)
+    assert figures["vout_err_10ma_mv"] == pytest.approx(-5.0)
+
+
+def test_dc_worst_in_the_other_order(tmp_path):
+    time = np.linspace(0, 44e-6, 2201)
+    vout, stair = staircase(time, [-2.2, -5.0, 1.0, 3.1])
+    write_table(tmp_path / "dc.txt", ["time", "v(vout)", "v(stair)"], np.column_stack([time, vout, stair]))
+    figures = measure.bench_dc(tmp_path)
+    assert figures["vout_err_hi_mv"] == pytest.approx(3.1)
+    assert figures["vout_err_lo_mv"] == pytest.approx(-5.0)
+
+
+def test_dc_refuses_a_wrong_staircase(tmp_path):
+    time = np.linspace(0, 44e-6, 2201)
+    vout, stair = staircase(time, [0.0, 0.0, 0.0, 0.0], loads_ma=(0.1, 1.0, 20.0, 10.0))
+    write_table(tmp_path / "dc.txt", ["time", "v(vout)", "v(stair)"], np.column_stack([time, vout, stair]))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dc(tmp_path)
 
 
 def test_dc_garbled_and_missing_fail(tmp_path):
@@ -102,6 +132,11 @@ def test_dc_garbled_and_missing_fail(tmp_path):
         measure.bench_dc(tmp_path)
     with pytest.raises(measure.MeasureError):
         measure.bench_dc(tmp_path / "absent")
+    time = np.linspace(0, 30e-6, 301)
+    write_table(tmp_path / "dc.txt", ["time", "v(vout)", "v(stair)"],
+                np.column_stack([time, np.full(301, 1.2), np.full(301, 1e-4)]))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dc(tmp_path)
 
 
 def test_read_table_joins_complex_columns(tmp_path):
@@ -192,14 +227,37 @@ def test_psr_refuses_a_broken_thermometer_code():
 
 
 def test_step_undershoot_of_a_known_dip(tmp_path):
-    time = np.linspace(0, 3e-6, 3001)
+    time = np.linspace(0, 11e-6, 11001)
     vout = 1.2 - 0.15 * np.exp(-((time - 1.06e-6) / 20e-9) ** 2)
     write_table(tmp_path / "step.txt", ["time", "v(vout)"], np.column_stack([time, vout]))
-    assert measure.bench_step(tmp_path)["undershoot_mv"] == pytest.approx(150.0, abs=0.5)
+    figures = measure.bench_step(tmp_path)
+    assert figures["undershoot_mv"] == pytest.approx(150.0, abs=0.5)
+    assert figures["overshoot_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_step_overshoot_and_ringing_after_the_dip(tmp_path):
+    time = np.linspace(0, 11e-6, 11001)
+    dip = -0.12 * np.exp(-((time - 1.1e-6) / 30e-9) ** 2)
+    bump = 0.04 * np.exp(-((time - 1.6e-6) / 80e-9) ** 2)
+    ring = np.where(time > 2e-6, 0.003 * np.sin(2 * np.pi * 20e6 * time), 0.0)
+    vout = 1.2 + dip + bump + ring - 0.01 * (time > 1.5e-6)
+    write_table(tmp_path / "step.txt", ["time", "v(vout)"], np.column_stack([time, vout]))
+    figures = measure.bench_step(tmp_path)
+    assert figures["undershoot_mv"] == pytest.approx(120.0, abs=1.0)
+    assert figures["overshoot_mv"] == pytest.approx(40.0, abs=1.0)
+    assert figures["settled_mv"] == pytest.approx(-10.0, abs=0.5)
+    assert figures["ring_pp_mv"] == pytest.approx(6.0, abs=0.3)
+
+
+def test_step_refuses_a_short_run(tmp_path):
+    time = np.linspace(0, 2e-6, 2001)
+    write_table(tmp_path / "step.txt", ["time", "v(vout)"], np.column_stack([time, np.full(2001, 1.2)]))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_step(tmp_path)
 
 
 def test_step_time_at_which_a_lagging_pass_current_meets_the_load(tmp_path):
-    time = np.linspace(0, 3e-6, 30001)
+    time = np.linspace(0, 4e-6, 40001)
     load = np.interp(time, [1e-6, 1.5e-6], [0.1e-3, 20e-3])
     lagged = np.interp(time - 40e-9, [1e-6, 1.5e-6], [0.1e-3, 20e-3])
     supply = 50e-6 + np.where(time < 1.52e-6, lagged, load)
@@ -210,14 +268,31 @@ def test_step_time_at_which_a_lagging_pass_current_meets_the_load(tmp_path):
 
 def test_iq_of_a_known_supply_current(tmp_path):
     time = np.linspace(0, 50e-6, 501)
-    supply = 0.1e-3 + 55e-6 + 5e-6 * np.sin(2 * np.pi * time / 10e-6)
+    supply = 0.1e-3 + 55e-6 + 5e-6 * np.sin(2 * np.pi * time / 10e-6) + np.where(time < 40e-6, 1e-3, 0.0)
     write_table(tmp_path / "iq.txt", ["time", "supply_current"], np.column_stack([time, supply]))
     assert measure.bench_iq(tmp_path)["ignd_ua"] == pytest.approx(55.0, abs=0.05)
 
 
+def line_run(folder, high, low):
+    time = np.linspace(0, 40e-6, 401)
+    vin = np.interp(time, [0, 10e-6, 20e-6, 30e-6], [0, 1.8, 1.8, 1.5])
+    vout = np.where(time < 25e-6, high, low)
+    write_table(folder / "line.txt", ["time", "v(vin)", "v(vout)"], np.column_stack([time, vin, vout]))
+
+
 def test_line_difference_sign(tmp_path):
-    write_table(tmp_path / "line.txt", ["vin_set", "v(vout)"], [[1.8, 1.2010], [1.5, 1.1975]])
+    line_run(tmp_path, 1.2010, 1.1975)
     assert measure.bench_line(tmp_path)["dv_mv"] == pytest.approx(-3.5)
+    line_run(tmp_path, 1.1975, 1.2010)
+    assert measure.bench_line(tmp_path)["dv_mv"] == pytest.approx(3.5)
+
+
+def test_line_refuses_a_wrong_input(tmp_path):
+    time = np.linspace(0, 40e-6, 401)
+    write_table(tmp_path / "line.txt", ["time", "v(vin)", "v(vout)"],
+                np.column_stack([time, np.full(401, 1.8), np.full(401, 1.2)]))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_line(tmp_path)
 
 
 def test_startup_keeps_the_larger_error_with_its_sign(tmp_path):
@@ -254,3 +329,84 @@ def test_cancellation_fit_fails_when_the_null_is_off_the_sweep():
     capacitance = np.array([8, 12, 16, 18]) * 1e-15
     with pytest.raises(measure.MeasureError):
         measure.cancellation_fit(capacitance, ripple_db(capacitance, 30e-15, 1e12, 2e-3))
+
+
+def write_loop_runs(folder, margins_by_run):
+    frequency = np.logspace(0, 9, 361)
+    for stem, pole2 in margins_by_run.items():
+        gain = two_pole(frequency, 1000.0, 1e3, pole2)
+        vx, vy, probe = probe_runs(frequency, gain, 2e3, 6e3)
+        write_table(folder / f"{stem}_v.txt", ["frequency", "probe_x", "probe_x", "probe_y", "probe_y"],
+                    np.column_stack([frequency, vx.real, vx.imag, vy.real, vy.imag]))
+        write_table(folder / f"{stem}_i.txt", ["frequency", "probe_i", "probe_i"],
+                    np.column_stack([frequency, probe.real, probe.imag]))
+
+
+@pytest.mark.parametrize("worst_mode", ["active", "bypass"])
+def test_loop_keeps_the_worst_of_every_load_and_mode(tmp_path, worst_mode):
+    runs = {f"loop_{mode}_{measure.deck_label(load)}": 2e6
+            for mode in ("active", "bypass") for load in measure.LOOP_LOADS_MA}
+    runs[f"loop_{worst_mode}_3m"] = 0.5e6
+    write_loop_runs(tmp_path, runs)
+    figures = measure.bench_loop(tmp_path)
+    expected, _ = exact_margin(750.0, 1e3, 0.5e6)
+    assert figures[f"pm_{worst_mode}_3ma_deg"] == pytest.approx(expected, abs=0.5)
+    assert figures["pm_min_deg"] == pytest.approx(expected, abs=0.5)
+    assert figures["pm_active_0p3ma_deg"] > expected + 10
+
+
+def test_loop_fails_when_a_load_is_missing(tmp_path):
+    runs = {f"loop_{mode}_{measure.deck_label(load)}": 2e6
+            for mode in ("active", "bypass") for load in measure.LOOP_LOADS_MA}
+    del runs["loop_bypass_20m"]
+    write_loop_runs(tmp_path, runs)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_loop(tmp_path)
+
+
+def write_modes_runs(folder, byp_kick=0.03, en_overshoot=0.02, ramp_dips=(-0.012, 0.025), en_pin_stays=False):
+    time = np.linspace(0, 45e-6, 4501)
+    for load in ("1m", "20m"):
+        byp = np.where((time > 20e-6) & (time < 30e-6), 1.8, 0.0)
+        vout = 1.2 + byp_kick * np.exp(-((time - 31e-6) / 0.2e-6) ** 2)
+        keep = time <= 40e-6
+        write_table(folder / f"modes_byp_{load}.txt", ["time", "v(vout)", "v(byp)"],
+                    np.column_stack([time[keep], vout[keep], byp[keep]]))
+    en = np.where((time > 20e-6) & (time < 30e-6) & (not en_pin_stays), 0.0, 1.8)
+    vout = np.where(en > 0, 1.2, 0.3) + en_overshoot * np.exp(-((time - 33e-6) / 0.5e-6) ** 2)
+    write_table(folder / "modes_en_20m.txt", ["time", "v(vout)", "v(en)"], np.column_stack([time, vout, en]))
+    time = np.linspace(0, 260e-6, 13001)
+    edges = (80e-6, 200e-6)
+    state = np.where((time > edges[0]) & (time < edges[1]), 1.8, 0.0)
+    vout = 1.2 + sum(dip * np.exp(-((time - at - 0.5e-6) / 0.2e-6) ** 2) for dip, at in zip(ramp_dips, edges))
+    write_table(folder / "modes_ramp.txt", ["time", "v(vout)", "v(vin)", "v(xldo.s1)", "v(xldo.s2)", "v(xldo.s3)"],
+                np.column_stack([time, vout, np.full_like(time, 1.8), state, np.zeros_like(time),
+                                 np.zeros_like(time)]))
+
+
+def test_modes_excursion_of_known_kicks(tmp_path):
+    write_modes_runs(tmp_path)
+    figures = measure.bench_modes(tmp_path)
+    assert figures["byp_low_20ma_mv"] == pytest.approx(30.0, abs=0.2)
+    assert figures["byp_high_20ma_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["en_high_overshoot_mv"] == pytest.approx(20.0, abs=0.2)
+    assert figures["ramp_steps"] == 2 and figures["ramp_states_max"] == 1
+    assert figures["ramp_step_worst_mv"] == pytest.approx(25.0, abs=0.2)
+    assert figures["worst_mv"] == pytest.approx(30.0, abs=0.2)
+
+
+def test_modes_worst_keeps_its_sign_in_both_orders(tmp_path):
+    write_modes_runs(tmp_path, byp_kick=0.01, ramp_dips=(-0.045, 0.02))
+    assert measure.bench_modes(tmp_path)["ramp_step_worst_mv"] == pytest.approx(-45.0, abs=0.3)
+    write_modes_runs(tmp_path, byp_kick=0.01, ramp_dips=(0.02, -0.045))
+    assert measure.bench_modes(tmp_path)["worst_mv"] == pytest.approx(-45.0, abs=0.3)
+
+
+def test_modes_refuses_a_pin_that_never_moved_and_a_missing_run(tmp_path):
+    write_modes_runs(tmp_path, en_pin_stays=True)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_modes(tmp_path)
+    write_modes_runs(tmp_path)
+    (tmp_path / "modes_byp_20m.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_modes(tmp_path)

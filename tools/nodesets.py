@@ -3,15 +3,23 @@
 
 Newton's method alone does not find the regulator's operating point from zero: gmin and
 source stepping fail at some loads, and the fallback transient leaves the loops unsettled.
-A start-up transient, which always settles, is run at 10 mA for each supply of the corners,
-and its last node voltages become .nodeset lines that pick the right supply's value.
+At each corner, enhancer active and bypassed, a start-up transient is followed by a load
+staircase through every load that a bench asks for. The node voltages at the end of each stair
+seed an operating point at that load, which ngspice may reach only by stepping here, and the
+solved operating points become the .nodeset values, because Newton's method converges at once
+from an exact solution but not from a transient's, whose slow detector nodes are still moving. A bench picks its guess with three parameters declared here:
+guess_load (the load in A), guess_bypass (1 with BYP high) and nodeset_hot (1 at the hot
+corner, which shares its 1.62 V supply with the cold one), set before its analysis.
 Only nodes of the instance xldo are written, so that a bench that names its regulator xldo
 can include the file.
 """
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -19,10 +27,18 @@ MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 CELLS = ["ldo_bias", "ldo_ea", "ldo_pass", "cac_core", "cvar_bank", "region_det"]
 
-# supply, process, temperature and passive corner of each guess
-SUPPLIES = [(1.62, "ss", 105, "wcs"), (1.8, "tt", 27, "typ"), (1.98, "ff", 105, "bcs")]
+# the corners of signoff/ldo.limits.toml: name, supply, process, temperature, passives
+CORNERS = [("ss_cold", 1.62, "ss", -20, "wcs"), ("ss_hot", 1.62, "ss", 105, "wcs"),
+           ("tt", 1.8, "tt", 27, "typ"), ("ff_hot", 1.98, "ff", 105, "bcs")]
 
-DECK = """nodeset source: start-up at 10 mA
+# loads of the staircase in mA, each held for STAIR after START
+LOADS = (0.1, 0.3, 1.0, 2.0, 3.0, 5.0, 10.0, 20.0)
+START = 15e-6
+STAIR = 5e-6
+EDGE = 0.2e-6
+SETTLED = 1e-3
+
+DECK = """nodeset source: start-up and load staircase
 .lib {models}/cornerMOShv.lib mos_{process}
 .lib {models}/cornerRES.lib res_{passive}
 .lib {models}/cornerCAP.lib cap_{passive}
@@ -36,28 +52,121 @@ vref0 vref0 0 0.6
 rref vref0 vref 10k
 cref vref 0 2p
 ren vin en 1k
-vbyp byp0 0 0
+vbyp byp0 0 {bypass_level}
 rbyp byp0 byp 1k
-bload vout 0 i=10m*tanh(max(v(vout),0)/50m)
+vstair stair 0 pwl({stair})
+bload vout 0 i=v(stair)*tanh(max(v(vout),0)/50m)
 cload vout 0 100p
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 20n 40u 39.9u 20n uic
+tran 20n {stop} 0 20n uic
 wrdata settled.txt all
 .endc
 .end
 """
 
 
-def settle(vdd, process, temp, passive):
-    folder = ROOT / "build" / "nodesets" / process
+def stair_points():
+    points, at = [(0.0, LOADS[0])], START
+    for load in LOADS:
+        points += [(at, points[-1][1]), (at + EDGE, load)]
+        at += STAIR
+    return points, at
+
+
+def read_ends(table):
+    """Node voltages at the end of each stair, by load, of the nodes that have settled there.
+
+    Some detector nodes drift for tens of microseconds on leakage-sized currents, and a guess
+    taken while they move leads Newton's method astray, so a node that moved by more than
+    SETTLED in the last microsecond of a stair gets no guess at that stair.
+    """
+    lines = [line.split() for line in table.read_text().splitlines() if line.strip()]
+    names, rows = lines[0], np.array([[float(word) for word in line] for line in lines[1:]])
+    if rows.shape[1] != len(names):
+        sys.exit(f"nodesets: {table} is garbled")
+    time = rows[:, 0]
+    ends, at = {}, START
+    for load in LOADS:
+        at += STAIR
+        row = rows[np.searchsorted(time, at - 0.1e-6)]
+        earlier = rows[np.searchsorted(time, at - 1.1e-6)]
+        ends[load] = {name: value for name, value, old in zip(names, row, earlier)
+                      if ((name.startswith("xldo.") and "#" not in name) or name == "vout")
+                      and abs(value - old) < SETTLED}
+        if "vout" not in ends[load] or abs(ends[load]["vout"] - 1.2) > 0.06:
+            sys.exit(f"nodesets: {table.parent.name} is at {ends[load]['vout']:.3f} V at {load} mA, not near 1.2 V")
+    return ends
+
+
+OP_DECK = """nodeset source: operating points seeded from the staircase
+.lib {models}/cornerMOShv.lib mos_{process}
+.lib {models}/cornerRES.lib res_{passive}
+.lib {models}/cornerCAP.lib cap_{passive}
+.option gear reltol=1e-4
+.temp {temp}
+.param vdd={vdd} iload=0.1m
+{includes}
+xldo vin vout vref en byp 0 ldo
+vin vin 0 {vdd}
+vref0 vref0 0 0.6
+rref vref0 vref 10k
+cref vref 0 2p
+ren vin en 1k
+vbyp byp0 0 {bypass_level}
+rbyp byp0 byp 1k
+iload vout 0 {{iload}}
+cload vout 0 100p
+{nodesets}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+alterparam iload={load}m
+reset
+op
+wrdata op.txt all
+.endc
+.end
+"""
+
+
+def solve(folder, deck, load, ends, wanted):
+    """The operating point at one load, seeded with the staircase's settled voltages there."""
+    nodesets = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in ends.items())
+    run = folder / f"op_{load:g}"
+    run.mkdir(exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT.read_text())
+    (run / "run.sp").write_text(deck.format(load=load, nodesets=nodesets))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2"})
+    (run / "run.log").write_text(result.stdout + result.stderr)
+    table = run / "op.txt"
+    if result.returncode != 0 or not table.is_file():
+        return None
+    lines = table.read_text().split("\n")
+    names, values = lines[0].split(), lines[1].split()
+    if len(names) != len(values):
+        sys.exit(f"nodesets: {table} is garbled")
+    solved = {name: float(value) for name, value in zip(names, values) if name in wanted}
+    if abs(solved.get("vout", 0.0) - 1.2) > 0.06:
+        sys.exit(f"nodesets: the operating point in {run} is not near 1.2 V")
+    return solved
+
+
+def settle(corner, bypass):
+    name, vdd, process, temp, passive = corner
+    folder = ROOT / "build" / "nodesets" / f"{name}_{'bypass' if bypass else 'active'}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.read_text())
     includes = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS]
     includes += [ROOT / "spice" / "ldo.spice"]
+    points, stop = stair_points()
+    stair = " ".join(f"{time:.4g} {load * 1e-3:.4g}" for time, load in points)
     deck = DECK.format(models=MODELS, process=process, passive=passive, temp=temp, vdd=vdd,
+                       bypass_level=vdd if bypass else 0, stair=stair, stop=f"{stop:.4g}",
                        includes="\n".join(f".include {path}" for path in includes))
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
@@ -65,33 +174,50 @@ def settle(vdd, process, temp, passive):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     table = folder / "settled.txt"
     if result.returncode != 0 or not table.is_file():
-        sys.exit(f"nodesets: the start-up run at {process} failed, see {folder / 'run.log'}")
-    lines = table.read_text().split("\n")
-    names, last = lines[0].split(), [line for line in lines[1:] if line.strip()][-1].split()
-    if len(names) != len(last):
-        sys.exit(f"nodesets: {table} is garbled")
-    values = {}
-    for name, value in zip(names[1:], last[1:]):
-        if name.startswith("xldo.") and "#" not in name:
-            values[name] = float(value)
-    vout = dict(zip(names, last)).get("vout")
-    if vout is None or abs(float(vout) - 1.2) > 0.05:
-        sys.exit(f"nodesets: the start-up run at {process} did not settle near 1.2 V")
-    values["vout"] = float(vout)
-    return values
+        sys.exit(f"nodesets: the run in {folder} failed, see its run.log")
+    ends = read_ends(table)
+    wanted = {name for name in table.read_text().split("\n", 1)[0].split()
+              if (name.startswith("xldo.") and "#" not in name) or name == "vout"}
+    op_deck = OP_DECK.replace("{models}", str(MODELS)).replace("{process}", process).replace(
+        "{passive}", passive).replace("{temp}", str(temp)).replace("{vdd}", str(vdd)).replace(
+        "{bypass_level}", str(vdd if bypass else 0)).replace(
+        "{includes}", "\n".join(f".include {path}" for path in includes))
+    # each load is seeded from the last load solved, which is nearer than the transient's voltages
+    solved, seed = {}, ends[LOADS[0]]
+    for load in LOADS:
+        solved[load] = solve(folder, op_deck, load, seed, wanted) or solve(folder, op_deck, load, ends[load], wanted)
+        if solved[load] is None:
+            sys.exit(f"nodesets: no operating point at {load} mA in {folder}, see its op runs")
+        seed = solved[load]
+    return solved
+
+
+def by_load(ends, node):
+    """Nested choice on guess_load, each load's value up to halfway to the next load."""
+    text = f"{ends[LOADS[-1]][node]:.5g}"
+    for low, high in reversed(list(zip(LOADS[:-1], LOADS[1:]))):
+        text = f"(guess_load<{(low + high) / 2:.3g}m ? {ends[low][node]:.5g} : {text})"
+    return text
 
 
 def main():
-    guesses = [settle(*supply) for supply in SUPPLIES]
-    nodes = sorted(set.intersection(*(set(guess) for guess in guesses)))
-    low, typical, high = guesses
-    out = ["* generated by tools/nodesets.py from start-up transients at 10 mA; do not edit"]
+    runs = [(corner, bypass) for corner in CORNERS for bypass in (False, True)]
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        results = list(pool.map(lambda run: settle(*run), runs))
+    ends = {(corner[0], bypass): result for (corner, bypass), result in zip(runs, results)}
+    nodes = sorted(set.intersection(*(set(result[load]) for result in results for load in LOADS)))
+    out = ["* generated by tools/nodesets.py from start-up and load staircase transients; do not edit",
+           ".param nodeset_hot=0 guess_load=10m guess_bypass=0"]
     for node in nodes:
-        out.append(f".nodeset v({node})={{vdd<1.7 ? {low[node]:.5g} : "
-                   f"(vdd<1.9 ? {typical[node]:.5g} : {high[node]:.5g})}}")
+        choice = {}
+        for corner in CORNERS:
+            active, bypass = ends[(corner[0], False)], ends[(corner[0], True)]
+            choice[corner[0]] = f"(guess_bypass>0.5 ? {by_load(bypass, node)} : {by_load(active, node)})"
+        out.append(f".nodeset v({node})={{vdd<1.7 ? (nodeset_hot>0.5 ? {choice['ss_hot']} : {choice['ss_cold']}) : "
+                   f"(vdd<1.9 ? {choice['tt']} : {choice['ff_hot']})}}")
     target = ROOT / "build" / "nodeset.inc"
     target.write_text("\n".join(out) + "\n")
-    print(f"nodesets: {len(nodes)} nodes written to {target.relative_to(ROOT)}")
+    print(f"nodesets: {len(nodes)} nodes at {len(runs)} corners and modes written to {target.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
