@@ -28,13 +28,15 @@ setup:
 	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
 	@mkdir -p $(HOME)/.xschem
 
+# every configuration in signoff/, each run whole; the last line of each is its verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists
-	signoff run signoff/ldo.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the tests: measurement code, then the whole sign-off, whose last line is its verdict
+# the tests: measurement code, then the whole sign-off
 test: setup netlists
 	python3 -m pytest -q tests
-	signoff run signoff/ldo.toml
+	@$(MAKE) --no-print-directory signoff
 
 # the main job: every whole-circuit bench once at tt
 BENCHES := dc psr loop startup step iq line tge

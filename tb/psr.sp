@@ -12,9 +12,9 @@ vbyp byp0 0 {bypass*vdd}
 rbyp byp0 byp 1k
 cload vout 0 100p
 
-* the staircase is zero at the operating point, so only the fixed load sets it
-istair vout 0 pwl(0 0 2u 0.1m 30u 0.1m 35u 1m 60u 1m 65u 10m 90u 10m 95u 20m
-+ 120u 20m 125u 10m 150u 10m 155u 1m 180u 1m 185u 0.1m 210u 0.1m)
+* the staircase adds to a fixed load of 0.1 mA and is zero at every operating point
+istair vout 0 pwl(0 0 30u 0 35u 0.9m 60u 0.9m 65u 9.9m 90u 9.9m 95u 19.9m
++ 120u 19.9m 125u 9.9m 150u 9.9m 155u 0.9m 180u 0.9m 185u 0 210u 0)
 * the fixed load fades below 50 mV so that it cannot pull the output negative during start-up
 bload vout 0 i={iload}*tanh(max(v(vout),0)/50m)
 
@@ -46,7 +46,7 @@ meas tran sc find v(xldo.s3) at=29.9u
 let state = (sa gt half) + (sb gt half) + (sc gt half)
 set start = "$&state"
 alterparam ramp=0
-alterparam iload=0
+alterparam iload=0.1m
 
 * guesses of the hot corner at 1.62 V
 if $temp > 60
