@@ -4,299 +4,421 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=VIN}
-C {iopin.sym} -300 20 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 40 0 0 {name=p3 lab=EN}
-C {ipin.sym} -300 60 0 0 {name=p4 lab=VREF}
-C {ipin.sym} -300 80 0 0 {name=p5 lab=VFB}
-C {iopin.sym} -300 100 0 0 {name=p6 lab=VOUT}
-C {opin.sym} -300 120 0 0 {name=p7 lab=VG}
-C {ipin.sym} -300 140 0 0 {name=p8 lab=IB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 20 30 20 50 {lab=IB}
-C {lab_pin.sym} 20 50 0 0 {name=l1 sig_type=std_logic lab=IB}
-N -20 0 -40 0 {lab=IB}
-C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=IB}
-N 20 -30 20 -50 {lab=VIN}
-C {lab_pin.sym} 20 -50 0 0 {name=l3 sig_type=std_logic lab=VIN}
-N 20 0 40 0 {lab=VIN}
-C {lab_pin.sym} 40 0 0 1 {name=l4 sig_type=std_logic lab=VIN}
-T {bias input, 1 uA from ldo_bias} -40 62 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MTA l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 280 30 280 50 {lab=A}
-C {lab_pin.sym} 280 50 0 0 {name=l5 sig_type=std_logic lab=A}
-N 240 0 220 0 {lab=IB}
-C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=IB}
-N 280 -30 280 -50 {lab=VIN}
-C {lab_pin.sym} 280 -50 0 0 {name=l7 sig_type=std_logic lab=VIN}
-N 280 0 300 0 {lab=VIN}
-C {lab_pin.sym} 300 0 0 1 {name=l8 sig_type=std_logic lab=VIN}
-T {fixed tail part 2.5 uA, l=2u for matching} 220 62 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MTB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 540 30 540 50 {lab=B}
-C {lab_pin.sym} 540 50 0 0 {name=l9 sig_type=std_logic lab=B}
-N 500 0 480 0 {lab=IB}
-C {lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=IB}
-N 540 -30 540 -50 {lab=VIN}
-C {lab_pin.sym} 540 -50 0 0 {name=l11 sig_type=std_logic lab=VIN}
-N 540 0 560 0 {lab=VIN}
-C {lab_pin.sym} 560 0 0 1 {name=l12 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 0 0 0 {name=MF1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 800 30 800 50 {lab=VSS}
-C {lab_pin.sym} 800 50 0 0 {name=l13 sig_type=std_logic lab=VSS}
-N 760 0 740 0 {lab=VREF}
-C {lab_pin.sym} 740 0 0 0 {name=l14 sig_type=std_logic lab=VREF}
-N 800 -30 800 -50 {lab=A}
-C {lab_pin.sym} 800 -50 0 0 {name=l15 sig_type=std_logic lab=A}
-N 800 0 820 0 {lab=A}
-C {lab_pin.sym} 820 0 0 1 {name=l16 sig_type=std_logic lab=A}
-T {vref follower, ic near 0.1 for headroom at 1.5 v ss cold} 740 62 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MC1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1060 30 1060 50 {lab=D1}
-C {lab_pin.sym} 1060 50 0 0 {name=l17 sig_type=std_logic lab=D1}
-N 1020 0 1000 0 {lab=VFB}
-C {lab_pin.sym} 1000 0 0 0 {name=l18 sig_type=std_logic lab=VFB}
-N 1060 -30 1060 -50 {lab=A}
-C {lab_pin.sym} 1060 -50 0 0 {name=l19 sig_type=std_logic lab=A}
-N 1060 0 1080 0 {lab=A}
-C {lab_pin.sym} 1080 0 0 1 {name=l20 sig_type=std_logic lab=A}
-T {common gate on vfb, 100 um2 keeps offset near 1 mV} 1000 62 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MF2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1320 30 1320 50 {lab=VSS}
-C {lab_pin.sym} 1320 50 0 0 {name=l21 sig_type=std_logic lab=VSS}
-N 1280 0 1260 0 {lab=VFB}
-C {lab_pin.sym} 1260 0 0 0 {name=l22 sig_type=std_logic lab=VFB}
-N 1320 -30 1320 -50 {lab=B}
-C {lab_pin.sym} 1320 -50 0 0 {name=l23 sig_type=std_logic lab=B}
-N 1320 0 1340 0 {lab=B}
-C {lab_pin.sym} 1340 0 0 1 {name=l24 sig_type=std_logic lab=B}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MC2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 20 230 20 250 {lab=D2}
-C {lab_pin.sym} 20 250 0 0 {name=l25 sig_type=std_logic lab=D2}
-N -20 200 -40 200 {lab=VREF}
-C {lab_pin.sym} -40 200 0 0 {name=l26 sig_type=std_logic lab=VREF}
-N 20 170 20 150 {lab=B}
-C {lab_pin.sym} 20 150 0 0 {name=l27 sig_type=std_logic lab=B}
-N 20 200 40 200 {lab=B}
-C {lab_pin.sym} 40 200 0 1 {name=l28 sig_type=std_logic lab=B}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 200 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 280 170 280 150 {lab=D1}
-C {lab_pin.sym} 280 150 0 0 {name=l29 sig_type=std_logic lab=D1}
-N 240 200 220 200 {lab=D1}
-C {lab_pin.sym} 220 200 0 0 {name=l30 sig_type=std_logic lab=D1}
-N 280 230 280 250 {lab=VSS}
-C {lab_pin.sym} 280 250 0 0 {name=l31 sig_type=std_logic lab=VSS}
-N 280 200 300 200 {lab=VSS}
-C {lab_pin.sym} 300 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {input current to ground-referred mirrors} 220 262 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 200 0 0 {name=MN2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 170 540 150 {lab=D2}
-C {lab_pin.sym} 540 150 0 0 {name=l33 sig_type=std_logic lab=D2}
-N 500 200 480 200 {lab=D2}
-C {lab_pin.sym} 480 200 0 0 {name=l34 sig_type=std_logic lab=D2}
-N 540 230 540 250 {lab=VSS}
-C {lab_pin.sym} 540 250 0 0 {name=l35 sig_type=std_logic lab=VSS}
-N 540 200 560 200 {lab=VSS}
-C {lab_pin.sym} 560 200 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 200 0 0 {name=MN1T l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 800 170 800 150 {lab=P1}
-C {lab_pin.sym} 800 150 0 0 {name=l37 sig_type=std_logic lab=P1}
-N 760 200 740 200 {lab=D1}
-C {lab_pin.sym} 740 200 0 0 {name=l38 sig_type=std_logic lab=D1}
-N 800 230 800 250 {lab=VSS}
-C {lab_pin.sym} 800 250 0 0 {name=l39 sig_type=std_logic lab=VSS}
-N 800 200 820 200 {lab=VSS}
-C {lab_pin.sym} 820 200 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {tail feedback 0.75, loop gain stays under one} 740 262 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=MP1D l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1060 230 1060 250 {lab=P1}
-C {lab_pin.sym} 1060 250 0 0 {name=l41 sig_type=std_logic lab=P1}
-N 1020 200 1000 200 {lab=P1}
-C {lab_pin.sym} 1000 200 0 0 {name=l42 sig_type=std_logic lab=P1}
-N 1060 170 1060 150 {lab=VIN}
-C {lab_pin.sym} 1060 150 0 0 {name=l43 sig_type=std_logic lab=VIN}
-N 1060 200 1080 200 {lab=VIN}
-C {lab_pin.sym} 1080 200 0 1 {name=l44 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 200 0 0 {name=MP1T l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1320 230 1320 250 {lab=A}
-C {lab_pin.sym} 1320 250 0 0 {name=l45 sig_type=std_logic lab=A}
-N 1280 200 1260 200 {lab=P1}
-C {lab_pin.sym} 1260 200 0 0 {name=l46 sig_type=std_logic lab=P1}
-N 1320 170 1320 150 {lab=VIN}
-C {lab_pin.sym} 1320 150 0 0 {name=l47 sig_type=std_logic lab=VIN}
-N 1320 200 1340 200 {lab=VIN}
-C {lab_pin.sym} 1340 200 0 1 {name=l48 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MN2T l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 370 20 350 {lab=P2}
-C {lab_pin.sym} 20 350 0 0 {name=l49 sig_type=std_logic lab=P2}
-N -20 400 -40 400 {lab=D2}
-C {lab_pin.sym} -40 400 0 0 {name=l50 sig_type=std_logic lab=D2}
-N 20 430 20 450 {lab=VSS}
-C {lab_pin.sym} 20 450 0 0 {name=l51 sig_type=std_logic lab=VSS}
-N 20 400 40 400 {lab=VSS}
-C {lab_pin.sym} 40 400 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=MP2D l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 280 430 280 450 {lab=P2}
-C {lab_pin.sym} 280 450 0 0 {name=l53 sig_type=std_logic lab=P2}
-N 240 400 220 400 {lab=P2}
-C {lab_pin.sym} 220 400 0 0 {name=l54 sig_type=std_logic lab=P2}
-N 280 370 280 350 {lab=VIN}
-C {lab_pin.sym} 280 350 0 0 {name=l55 sig_type=std_logic lab=VIN}
-N 280 400 300 400 {lab=VIN}
-C {lab_pin.sym} 300 400 0 1 {name=l56 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 400 0 0 {name=MP2T l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 540 430 540 450 {lab=B}
-C {lab_pin.sym} 540 450 0 0 {name=l57 sig_type=std_logic lab=B}
-N 500 400 480 400 {lab=P2}
-C {lab_pin.sym} 480 400 0 0 {name=l58 sig_type=std_logic lab=P2}
-N 540 370 540 350 {lab=VIN}
-C {lab_pin.sym} 540 350 0 0 {name=l59 sig_type=std_logic lab=VIN}
-N 540 400 560 400 {lab=VIN}
-C {lab_pin.sym} 560 400 0 1 {name=l60 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 400 0 0 {name=MPD l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 800 370 800 350 {lab=VGN}
-C {lab_pin.sym} 800 350 0 0 {name=l61 sig_type=std_logic lab=VGN}
-N 760 400 740 400 {lab=D1}
-C {lab_pin.sym} 740 400 0 0 {name=l62 sig_type=std_logic lab=D1}
-N 800 430 800 450 {lab=VSS}
-C {lab_pin.sym} 800 450 0 0 {name=l63 sig_type=std_logic lab=VSS}
-N 800 400 820 400 {lab=VSS}
-C {lab_pin.sym} 820 400 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {pull-down copy of the vfb-gated branch} 740 462 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 400 0 0 {name=MPDC l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1060 370 1060 350 {lab=VG}
-C {lab_pin.sym} 1060 350 0 0 {name=l65 sig_type=std_logic lab=VG}
-N 1020 400 1000 400 {lab=NBC}
-C {lab_pin.sym} 1000 400 0 0 {name=l66 sig_type=std_logic lab=NBC}
-N 1060 430 1060 450 {lab=VGN}
-C {lab_pin.sym} 1060 450 0 0 {name=l67 sig_type=std_logic lab=VGN}
-N 1060 400 1080 400 {lab=VSS}
-C {lab_pin.sym} 1080 400 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {wide cascode, low vgs for the gate swing down to 0.4 v} 1000 462 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 400 0 0 {name=MXP l=2u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1320 430 1320 450 {lab=VGP}
-C {lab_pin.sym} 1320 450 0 0 {name=l69 sig_type=std_logic lab=VGP}
-N 1280 400 1260 400 {lab=IB}
-C {lab_pin.sym} 1260 400 0 0 {name=l70 sig_type=std_logic lab=IB}
-N 1320 370 1320 350 {lab=VIN}
-C {lab_pin.sym} 1320 350 0 0 {name=l71 sig_type=std_logic lab=VIN}
-N 1320 400 1340 400 {lab=VIN}
-C {lab_pin.sym} 1340 400 0 1 {name=l72 sig_type=std_logic lab=VIN}
-T {6 uA rest in each output branch for gate slew} 1260 462 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MXN l=2u w=24u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 570 20 550 {lab=VGN}
-C {lab_pin.sym} 20 550 0 0 {name=l73 sig_type=std_logic lab=VGN}
-N -20 600 -40 600 {lab=NB}
-C {lab_pin.sym} -40 600 0 0 {name=l74 sig_type=std_logic lab=NB}
-N 20 630 20 650 {lab=VSS}
-C {lab_pin.sym} 20 650 0 0 {name=l75 sig_type=std_logic lab=VSS}
-N 20 600 40 600 {lab=VSS}
-C {lab_pin.sym} 40 600 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 600 0 0 {name=MNBP l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 280 630 280 650 {lab=NB}
-C {lab_pin.sym} 280 650 0 0 {name=l77 sig_type=std_logic lab=NB}
-N 240 600 220 600 {lab=IB}
-C {lab_pin.sym} 220 600 0 0 {name=l78 sig_type=std_logic lab=IB}
-N 280 570 280 550 {lab=VIN}
-C {lab_pin.sym} 280 550 0 0 {name=l79 sig_type=std_logic lab=VIN}
-N 280 600 300 600 {lab=VIN}
-C {lab_pin.sym} 300 600 0 1 {name=l80 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 570 540 550 {lab=NB}
-C {lab_pin.sym} 540 550 0 0 {name=l81 sig_type=std_logic lab=NB}
-N 500 600 480 600 {lab=NB}
-C {lab_pin.sym} 480 600 0 0 {name=l82 sig_type=std_logic lab=NB}
-N 540 630 540 650 {lab=VSS}
-C {lab_pin.sym} 540 650 0 0 {name=l83 sig_type=std_logic lab=VSS}
-N 540 600 560 600 {lab=VSS}
-C {lab_pin.sym} 560 600 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 600 0 0 {name=MN2U l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 800 570 800 550 {lab=PU}
-C {lab_pin.sym} 800 550 0 0 {name=l85 sig_type=std_logic lab=PU}
-N 760 600 740 600 {lab=D2}
-C {lab_pin.sym} 740 600 0 0 {name=l86 sig_type=std_logic lab=D2}
-N 800 630 800 650 {lab=VSS}
-C {lab_pin.sym} 800 650 0 0 {name=l87 sig_type=std_logic lab=VSS}
-N 800 600 820 600 {lab=VSS}
-C {lab_pin.sym} 820 600 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {pull-up copy of the vref-gated branch} 740 662 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=MPUD l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1060 630 1060 650 {lab=PU}
-C {lab_pin.sym} 1060 650 0 0 {name=l89 sig_type=std_logic lab=PU}
-N 1020 600 1000 600 {lab=PU}
-C {lab_pin.sym} 1000 600 0 0 {name=l90 sig_type=std_logic lab=PU}
-N 1060 570 1060 550 {lab=VIN}
-C {lab_pin.sym} 1060 550 0 0 {name=l91 sig_type=std_logic lab=VIN}
-N 1060 600 1080 600 {lab=VIN}
-C {lab_pin.sym} 1080 600 0 1 {name=l92 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 600 0 0 {name=MPU l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1320 630 1320 650 {lab=VGP}
-C {lab_pin.sym} 1320 650 0 0 {name=l93 sig_type=std_logic lab=VGP}
-N 1280 600 1260 600 {lab=PU}
-C {lab_pin.sym} 1260 600 0 0 {name=l94 sig_type=std_logic lab=PU}
-N 1320 570 1320 550 {lab=VIN}
-C {lab_pin.sym} 1320 550 0 0 {name=l95 sig_type=std_logic lab=VIN}
-N 1320 600 1340 600 {lab=VIN}
-C {lab_pin.sym} 1340 600 0 1 {name=l96 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MPUC l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 20 830 20 850 {lab=VG}
-C {lab_pin.sym} 20 850 0 0 {name=l97 sig_type=std_logic lab=VG}
-N -20 800 -40 800 {lab=PBC}
-C {lab_pin.sym} -40 800 0 0 {name=l98 sig_type=std_logic lab=PBC}
-N 20 770 20 750 {lab=VGP}
-C {lab_pin.sym} 20 750 0 0 {name=l99 sig_type=std_logic lab=VGP}
-N 20 800 40 800 {lab=VIN}
-C {lab_pin.sym} 40 800 0 1 {name=l100 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/cap_cmim.sym} 260 800 0 0 {name=CC model=cap_cmim w=44.4u l=44.4u m=1 spiceprefix=X}
-N 260 770 260 750 {lab=VOUT}
-C {lab_pin.sym} 260 750 0 0 {name=l101 sig_type=std_logic lab=VOUT}
-N 260 830 260 850 {lab=VGN}
-C {lab_pin.sym} 260 850 0 0 {name=l102 sig_type=std_logic lab=VGN}
-T {3 pF into the ground-referred pull-down cascode source keeps vin ripple off vout; the 1 to 6 pF sweep peaks here} 220 862 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 800 0 0 {name=MNBC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 540 830 540 850 {lab=NBC}
-C {lab_pin.sym} 540 850 0 0 {name=l103 sig_type=std_logic lab=NBC}
-N 500 800 480 800 {lab=IB}
-C {lab_pin.sym} 480 800 0 0 {name=l104 sig_type=std_logic lab=IB}
-N 540 770 540 750 {lab=VIN}
-C {lab_pin.sym} 540 750 0 0 {name=l105 sig_type=std_logic lab=VIN}
-N 540 800 560 800 {lab=VIN}
-C {lab_pin.sym} 560 800 0 1 {name=l106 sig_type=std_logic lab=VIN}
-T {cascode bias, w/l a quarter of the mirrors} 480 862 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 800 0 0 {name=MCN l=5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 800 770 800 750 {lab=NBC}
-C {lab_pin.sym} 800 750 0 0 {name=l107 sig_type=std_logic lab=NBC}
-N 760 800 740 800 {lab=NBC}
-C {lab_pin.sym} 740 800 0 0 {name=l108 sig_type=std_logic lab=NBC}
-N 800 830 800 850 {lab=VSS}
-C {lab_pin.sym} 800 850 0 0 {name=l109 sig_type=std_logic lab=VSS}
-N 800 800 820 800 {lab=VSS}
-C {lab_pin.sym} 820 800 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 800 0 0 {name=MCPN l=5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1060 770 1060 750 {lab=PBC}
-C {lab_pin.sym} 1060 750 0 0 {name=l111 sig_type=std_logic lab=PBC}
-N 1020 800 1000 800 {lab=NBC}
-C {lab_pin.sym} 1000 800 0 0 {name=l112 sig_type=std_logic lab=NBC}
-N 1060 830 1060 850 {lab=VSS}
-C {lab_pin.sym} 1060 850 0 0 {name=l113 sig_type=std_logic lab=VSS}
-N 1060 800 1080 800 {lab=VSS}
-C {lab_pin.sym} 1080 800 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 800 0 0 {name=MCP l=2.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1320 830 1320 850 {lab=PBC}
-C {lab_pin.sym} 1320 850 0 0 {name=l115 sig_type=std_logic lab=PBC}
-N 1280 800 1260 800 {lab=PBC}
-C {lab_pin.sym} 1260 800 0 0 {name=l116 sig_type=std_logic lab=PBC}
-N 1320 770 1320 750 {lab=VIN}
-C {lab_pin.sym} 1320 750 0 0 {name=l117 sig_type=std_logic lab=VIN}
-N 1320 800 1340 800 {lab=VIN}
-C {lab_pin.sym} 1340 800 0 1 {name=l118 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MEN l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 20 1030 20 1050 {lab=VG}
-C {lab_pin.sym} 20 1050 0 0 {name=l119 sig_type=std_logic lab=VG}
-N -20 1000 -40 1000 {lab=EN}
-C {lab_pin.sym} -40 1000 0 0 {name=l120 sig_type=std_logic lab=EN}
-N 20 970 20 950 {lab=VIN}
-C {lab_pin.sym} 20 950 0 0 {name=l121 sig_type=std_logic lab=VIN}
-N 20 1000 40 1000 {lab=VIN}
-C {lab_pin.sym} 40 1000 0 1 {name=l122 sig_type=std_logic lab=VIN}
-T {gate to vin while disabled} -40 1062 0 0 0.15 0.15 {}
+C {iopin.sym} -300 -40 0 0 {name=p_VIN lab=VIN}
+C {iopin.sym} -300 1000 0 0 {name=p_VSS lab=VSS}
+C {ipin.sym} -300 120 0 0 {name=p_EN lab=EN}
+C {ipin.sym} -300 200 0 0 {name=p_IB lab=IB}
+C {ipin.sym} -300 480 0 0 {name=p_VREF lab=VREF}
+C {ipin.sym} -300 560 0 0 {name=p_VFB lab=VFB}
+C {opin.sym} 3920 430 0 1 {name=p_VG lab=VG}
+C {iopin.sym} 2580 560 0 1 {name=p_VOUT lab=VOUT}
+C {lab_pin.sym} -240 120 0 1 {name=l1 sig_type=std_logic lab=EN}
+T {bias and cascode gates} -200 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 80 0 1 {name=MB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {bias diode, 1 uA} -240 114 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 80 0 0 {name=MNBC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {nbc source 1 uA} 128 114 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 80 0 0 {name=MCP l=2.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pbc diode, pull-up room} 368 114 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 880 0 1 {name=MCN l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long diode, vgn near 0.35 V} -77 914 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 880 0 0 {name=MCPN l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pbc sink, 1 uA} 368 914 0 0 0.17 0.17 {}
+C {lab_pin.sym} 120 400 0 1 {name=l2 sig_type=std_logic lab=NBC}
+C {lab_pin.sym} 360 400 0 1 {name=l3 sig_type=std_logic lab=PBC}
+T {cross-coupled common-gate input} 540 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 80 0 0 {name=MP1D l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {feedback diode} 588 114 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 80 0 0 {name=MP1T l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 80 0 0 {name=MTA l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail 2.5 uA} 988 114 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 330 0 0 {name=MF1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower, IC 0.03} 788 364 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 330 0 0 {name=MC1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak inversion, matched pair} 1048 364 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 880 0 1 {name=MN1T l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail feedback 3/4} 653 914 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 880 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fold diode} 1048 914 0 0 0.17 0.17 {}
+C {lab_pin.sym} 930 80 0 0 {name=l4 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 780 400 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 800 0 0 {name=l6 sig_type=std_logic lab=D1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 330 0 1 {name=MC2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 330 0 1 {name=MF2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 80 0 1 {name=MTB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 80 0 1 {name=MP2T l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 80 0 1 {name=MP2D l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 880 0 1 {name=MN2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 880 0 0 {name=MN2T l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 80 0 1 {name=l7 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1500 400 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 330 0 1 {name=l9 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1580 330 0 1 {name=l10 sig_type=std_logic lab=VFB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 880 0 0 {name=MN2U l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pull-up copy} 1968 914 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 80 0 0 {name=MPUD l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1880 880 0 0 {name=l11 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1380 800 0 1 {name=l12 sig_type=std_logic lab=D2}
+T {push-pull output, cc into vgn} 2120 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2180 80 0 0 {name=MPU l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pull-up 1:1} 2208 114 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 80 0 1 {name=MXP l=6u w=120u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {rest 10 uA, long for matching} 2109 114 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 330 0 0 {name=MPUC l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pull-up cascode} 2268 364 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 530 0 0 {name=MPDC l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cc buffer, 12 uA} 2268 564 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2180 880 0 0 {name=MPD l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pull-down 1:1} 2208 914 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2420 880 0 1 {name=MXN l=6u w=120u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 330 0 0 {name=MEN l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {off pull-up} 2548 364 0 0 0.17 0.17 {}
+C {sg13g2_pr/cap_cmim.sym} 2520 620 0 0 {name=CC model=cap_cmim w=44.4u l=44.4u m=1 spiceprefix=X}
+T {cc 3 pF} 2451 615 0 0 0.17 0.17 {}
+C {lab_pin.sym} 2480 80 0 1 {name=l13 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 2360 330 0 1 {name=l14 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 2180 330 0 0 {name=l15 sig_type=std_logic lab=PBC}
+C {lab_pin.sym} 2180 530 0 0 {name=l16 sig_type=std_logic lab=NBC}
+C {lab_pin.sym} 2360 530 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 880 0 0 {name=l18 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 2480 880 0 1 {name=l19 sig_type=std_logic lab=RG}
+C {lab_pin.sym} 2460 330 0 0 {name=l20 sig_type=std_logic lab=EN}
+T {rest replica} 2740 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 80 0 0 {name=MXR l=6u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {a fifth of the rest} 2828 114 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 330 0 0 {name=MXRC l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copies mpuc} 2828 364 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 530 0 0 {name=MNRC l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copies mpdc} 2828 564 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 880 0 0 {name=MXNR l=6u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {rest sink diode} 2828 914 0 0 0.17 0.17 {}
+C {lab_pin.sym} 2760 80 0 0 {name=l21 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 2760 330 0 0 {name=l22 sig_type=std_logic lab=PBC}
+C {lab_pin.sym} 2920 330 0 1 {name=l23 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 2760 530 0 0 {name=l24 sig_type=std_logic lab=NBC}
+C {lab_pin.sym} 2920 530 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2740 700 0 0 {name=l26 sig_type=std_logic lab=RG}
+T {auxiliary pull-down} 3200 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3320 80 0 0 {name=MAT l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail 6 uA} 3348 114 0 0 0.17 0.17 {}
+C {sg13g2_pr/rppd.sym} 3240 240 0 0 {name=RAR model=rppd w=0.5u l=38.5u m=1 spiceprefix=X body=VSS b=0}
+T {} 3220 235 0 0 0.17 0.17 {}
+C {sg13g2_pr/rppd.sym} 3440 240 0 0 {name=RAF model=rppd w=0.5u l=38.5u m=1 spiceprefix=X body=VSS b=0}
+T {rppd 20 kOhm, sets 25 mV} 3252 235 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3220 330 0 0 {name=MAR l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wells at sources} 3248 364 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3460 330 0 1 {name=MAF l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3380 880 0 1 {name=MAS l=6u w=38.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {dead zone 3.2 uA} 3240 914 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3540 880 0 1 {name=MAD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink diode} 3442 914 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 880 0 0 {name=MAO l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {x8, under 2 G_m} 3728 914 0 0 0.17 0.17 {}
+C {lab_pin.sym} 3260 80 0 0 {name=l27 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 3180 330 0 0 {name=l28 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 3240 400 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3500 330 0 1 {name=l30 sig_type=std_logic lab=VFB}
+C {lab_pin.sym} 3420 880 0 1 {name=l31 sig_type=std_logic lab=RG}
+N -120 -40 -120 50 {}
+N -120 -40 120 -40 {}
+N -120 110 -120 160 {}
+N -120 160 -120 200 {}
+N -120 160 -80 160 {}
+N -140 50 -120 50 {}
+N -140 50 -140 80 {}
+N -140 80 -120 80 {}
+N -300 -40 -120 -40 {}
+N -300 1000 120 1000 {}
+N -300 120 -240 120 {}
+N -300 200 -120 200 {}
+N -300 480 700 480 {}
+N -300 560 960 560 {}
+N -80 160 40 160 {}
+N -80 80 -80 160 {}
+N 100 880 100 910 {}
+N 100 880 120 880 {}
+N 100 910 120 910 {}
+N 1000 50 1000 80 {}
+N 1000 800 1000 880 {}
+N 1000 800 1040 800 {}
+N 1040 1000 1340 1000 {}
+N 1040 200 1040 300 {}
+N 1040 300 1060 300 {}
+N 1040 330 1060 330 {}
+N 1040 360 1040 800 {}
+N 1040 800 1040 850 {}
+N 1040 880 1060 880 {}
+N 1040 910 1040 1000 {}
+N 1040 910 1060 910 {}
+N 1060 300 1060 330 {}
+N 1060 880 1060 910 {}
+N 120 -40 120 50 {}
+N 120 -40 360 -40 {}
+N 120 1000 360 1000 {}
+N 120 110 120 400 {}
+N 120 400 120 800 {}
+N 120 50 140 50 {}
+N 120 80 140 80 {}
+N 120 800 120 850 {}
+N 120 800 160 800 {}
+N 120 910 120 1000 {}
+N 1320 300 1320 330 {}
+N 1320 300 1340 300 {}
+N 1320 330 1340 330 {}
+N 1320 880 1320 910 {}
+N 1320 880 1340 880 {}
+N 1320 910 1340 910 {}
+N 1340 1000 1500 1000 {}
+N 1340 200 1340 300 {}
+N 1340 200 1400 200 {}
+N 1340 360 1340 800 {}
+N 1340 800 1340 850 {}
+N 1340 800 1380 800 {}
+N 1340 910 1340 1000 {}
+N 1380 330 1400 330 {}
+N 1380 50 1380 80 {}
+N 1380 50 1400 50 {}
+N 1380 80 1400 80 {}
+N 1380 800 1380 880 {}
+N 1380 880 1460 880 {}
+N 140 50 140 80 {}
+N 1400 -40 1400 50 {}
+N 1400 -40 1540 -40 {}
+N 1400 110 1400 200 {}
+N 1400 200 1500 200 {}
+N 1440 80 1480 80 {}
+N 1480 300 1480 330 {}
+N 1480 300 1500 300 {}
+N 1480 330 1500 330 {}
+N 1500 1000 1960 1000 {}
+N 1500 200 1500 300 {}
+N 1500 200 1540 200 {}
+N 1500 360 1500 400 {}
+N 1500 760 1500 850 {}
+N 1500 760 1700 760 {}
+N 1500 880 1520 880 {}
+N 1500 910 1500 1000 {}
+N 1500 910 1520 910 {}
+N 1520 50 1520 80 {}
+N 1520 50 1540 50 {}
+N 1520 80 1540 80 {}
+N 1520 880 1520 910 {}
+N 1540 -40 1540 50 {}
+N 1540 -40 1700 -40 {}
+N 1540 110 1540 200 {}
+N 1540 330 1580 330 {}
+N 1580 80 1640 80 {}
+N 160 800 160 880 {}
+N 160 880 320 880 {}
+N 1640 140 1700 140 {}
+N 1640 80 1640 140 {}
+N 1680 50 1680 80 {}
+N 1680 50 1700 50 {}
+N 1680 80 1700 80 {}
+N 1700 -40 1700 50 {}
+N 1700 -40 1960 -40 {}
+N 1700 110 1700 140 {}
+N 1700 140 1700 760 {}
+N 1700 140 1740 140 {}
+N 1740 80 1740 140 {}
+N 1880 880 1920 880 {}
+N 1920 140 1960 140 {}
+N 1920 80 1920 140 {}
+N 1960 -40 1960 50 {}
+N 1960 -40 2200 -40 {}
+N 1960 1000 2200 1000 {}
+N 1960 110 1960 140 {}
+N 1960 140 1960 250 {}
+N 1960 250 1960 850 {}
+N 1960 250 2120 250 {}
+N 1960 50 1980 50 {}
+N 1960 80 1980 80 {}
+N 1960 880 1980 880 {}
+N 1960 910 1960 1000 {}
+N 1960 910 1980 910 {}
+N 1980 50 1980 80 {}
+N 1980 880 1980 910 {}
+N 2120 80 2120 250 {}
+N 2120 80 2160 80 {}
+N 2120 880 2160 880 {}
+N 2180 330 2220 330 {}
+N 2180 530 2220 530 {}
+N 2200 -40 2200 50 {}
+N 2200 -40 2400 -40 {}
+N 2200 1000 2400 1000 {}
+N 2200 110 2200 200 {}
+N 2200 200 2260 200 {}
+N 2200 50 2220 50 {}
+N 2200 650 2200 850 {}
+N 2200 650 2260 650 {}
+N 2200 80 2220 80 {}
+N 2200 880 2220 880 {}
+N 2200 910 2200 1000 {}
+N 2200 910 2220 910 {}
+N 2220 50 2220 80 {}
+N 2220 880 2220 910 {}
+N 2260 200 2260 300 {}
+N 2260 200 2400 200 {}
+N 2260 330 2360 330 {}
+N 2260 360 2260 430 {}
+N 2260 430 2260 500 {}
+N 2260 430 2540 430 {}
+N 2260 530 2360 530 {}
+N 2260 560 2260 650 {}
+N 2260 650 2400 650 {}
+N 2380 50 2380 80 {}
+N 2380 50 2400 50 {}
+N 2380 80 2400 80 {}
+N 2380 880 2380 910 {}
+N 2380 880 2400 880 {}
+N 2380 910 2400 910 {}
+N 2400 -40 2400 50 {}
+N 2400 -40 2540 -40 {}
+N 2400 1000 2820 1000 {}
+N 2400 110 2400 200 {}
+N 2400 650 2400 850 {}
+N 2400 650 2520 650 {}
+N 2400 910 2400 1000 {}
+N 2440 80 2480 80 {}
+N 2440 880 2480 880 {}
+N 2460 330 2500 330 {}
+N 2520 560 2520 590 {}
+N 2520 560 2580 560 {}
+N 2540 -40 2540 300 {}
+N 2540 -40 2820 -40 {}
+N 2540 300 2560 300 {}
+N 2540 330 2560 330 {}
+N 2540 360 2540 430 {}
+N 2540 430 3720 430 {}
+N 2560 300 2560 330 {}
+N 2740 460 2740 700 {}
+N 2740 460 2820 460 {}
+N 2740 700 2740 880 {}
+N 2740 880 2780 880 {}
+N 2760 330 2780 330 {}
+N 2760 530 2780 530 {}
+N 2760 80 2780 80 {}
+N 2820 -40 2820 50 {}
+N 2820 -40 3340 -40 {}
+N 2820 1000 3360 1000 {}
+N 2820 110 2820 300 {}
+N 2820 330 2920 330 {}
+N 2820 360 2820 460 {}
+N 2820 460 2820 500 {}
+N 2820 50 2840 50 {}
+N 2820 530 2920 530 {}
+N 2820 560 2820 850 {}
+N 2820 80 2840 80 {}
+N 2820 880 2840 880 {}
+N 2820 910 2820 1000 {}
+N 2820 910 2840 910 {}
+N 2840 50 2840 80 {}
+N 2840 880 2840 910 {}
+N 3180 330 3200 330 {}
+N 320 150 360 150 {}
+N 320 80 320 150 {}
+N 3240 180 3240 210 {}
+N 3240 180 3340 180 {}
+N 3240 270 3240 300 {}
+N 3240 300 3260 300 {}
+N 3240 330 3260 330 {}
+N 3240 360 3240 400 {}
+N 3260 300 3260 330 {}
+N 3260 80 3300 80 {}
+N 3340 -40 3340 50 {}
+N 3340 110 3340 180 {}
+N 3340 180 3440 180 {}
+N 3340 50 3360 50 {}
+N 3340 80 3360 80 {}
+N 3340 880 3340 910 {}
+N 3340 880 3360 880 {}
+N 3340 910 3360 910 {}
+N 3360 1000 3520 1000 {}
+N 3360 50 3360 80 {}
+N 3360 780 3360 850 {}
+N 3360 780 3440 780 {}
+N 3360 910 3360 1000 {}
+N 3400 880 3420 880 {}
+N 3420 300 3420 330 {}
+N 3420 300 3440 300 {}
+N 3420 330 3440 330 {}
+N 3440 180 3440 210 {}
+N 3440 270 3440 300 {}
+N 3440 360 3440 780 {}
+N 3440 780 3520 780 {}
+N 3480 330 3500 330 {}
+N 3500 880 3500 910 {}
+N 3500 880 3520 880 {}
+N 3500 910 3520 910 {}
+N 3520 1000 3720 1000 {}
+N 3520 780 3520 820 {}
+N 3520 820 3520 850 {}
+N 3520 820 3560 820 {}
+N 3520 910 3520 1000 {}
+N 3560 820 3560 880 {}
+N 3560 880 3680 880 {}
+N 360 -40 360 50 {}
+N 360 -40 580 -40 {}
+N 360 1000 780 1000 {}
+N 360 110 360 150 {}
+N 360 150 360 400 {}
+N 360 400 360 850 {}
+N 360 50 380 50 {}
+N 360 80 380 80 {}
+N 360 880 380 880 {}
+N 360 910 360 1000 {}
+N 360 910 380 910 {}
+N 3720 430 3720 850 {}
+N 3720 430 3920 430 {}
+N 3720 880 3740 880 {}
+N 3720 910 3720 1000 {}
+N 3720 910 3740 910 {}
+N 3740 880 3740 910 {}
+N 380 50 380 80 {}
+N 380 880 380 910 {}
+N 40 80 40 160 {}
+N 40 80 80 80 {}
+N 540 140 580 140 {}
+N 540 80 540 140 {}
+N 580 -40 580 50 {}
+N 580 -40 740 -40 {}
+N 580 110 580 140 {}
+N 580 140 580 760 {}
+N 580 140 640 140 {}
+N 580 50 600 50 {}
+N 580 760 780 760 {}
+N 580 80 600 80 {}
+N 600 50 600 80 {}
+N 640 80 640 140 {}
+N 640 80 700 80 {}
+N 700 330 700 480 {}
+N 700 330 740 330 {}
+N 740 -40 740 50 {}
+N 740 -40 980 -40 {}
+N 740 110 740 200 {}
+N 740 200 780 200 {}
+N 740 50 760 50 {}
+N 740 80 760 80 {}
+N 760 50 760 80 {}
+N 760 880 760 910 {}
+N 760 880 780 880 {}
+N 760 910 780 910 {}
+N 780 1000 1040 1000 {}
+N 780 200 780 300 {}
+N 780 200 980 200 {}
+N 780 300 800 300 {}
+N 780 330 800 330 {}
+N 780 360 780 400 {}
+N 780 760 780 850 {}
+N 780 910 780 1000 {}
+N 800 300 800 330 {}
+N 820 880 1000 880 {}
+N 930 80 940 80 {}
+N 960 330 1000 330 {}
+N 960 330 960 560 {}
+N 980 -40 1400 -40 {}
+N 980 -40 980 50 {}
+N 980 110 980 200 {}
+N 980 200 1040 200 {}
+N 980 50 1000 50 {}
+N 980 80 1000 80 {}
