@@ -17,8 +17,10 @@ cload vout 0 100p
 cextra vin xldo.cap 0
 
 * a second bank with its plate held at the regulator's CAP level gives C_var of the state in use
-xmeter vin meter xldo.cref xldo.s1 xldo.s2 xldo.s3 0 cvar_bank
+* its deselected plates sit on a source of their own, so that no meter current enters the regulator
+xmeter vin meter meterref xldo.s1 xldo.s2 xldo.s3 0 cvar_bank
 vmeter meter 0 dc 0.4 ac 0
+vmeterref meterref 0 dc 0.4 ac 0
 
 .control
 set num_threads=1
@@ -33,6 +35,7 @@ foreach load 0.1m 1m 10m 20m
   op
   let plate = v(xldo.cap)
   alter vmeter dc = $&plate
+  alter vmeterref dc = $&plate
   ac lin 1 100k 100k
   let bank = imag(i(vmeter)) / (2 * pi * 100k)
   set bank_value = $&bank
