@@ -61,11 +61,11 @@ review-r1: netlists
 	$(SIM) step --corner tt --out $(REVIEW)/r1
 
 # Cc swept from 1 to 6 pF by square MIM sides, on copies of the netlists
-CC_SIDES := 1p:25.5u 2p:36.2u 3p:44.4u 4p:51.3u 5p:57.4u 6p:62.9u
+CC_SIDES := 1p:25.5u 2p:36.2u 3p:44.4u 3p5:47.9u 4p:51.3u 5p:57.4u 6p:62.9u
 review-r2: netlists
 	@for pair in $(CC_SIDES); do c=$${pair%%:*}; side=$${pair##*:}; dir=$(REVIEW)/r2/cc_$$c; \
 	  mkdir -p $$dir/netlist; cp build/netlist/*.spice $$dir/netlist/; \
-	  sed -i "s/^XCC VOUT VGN cap_cmim w=[^ ]* l=[^ ]*/XCC VOUT VGN cap_cmim w=$$side l=$$side/" $$dir/netlist/ldo_ea.spice; \
+	  sed -i "s/^XCC VOUT \([A-Za-z0-9_]*\) cap_cmim w=[^ ]* l=[^ ]*/XCC VOUT \1 cap_cmim w=$$side l=$$side/" $$dir/netlist/ldo_ea.spice; \
 	  grep -q "w=$$side l=$$side" $$dir/netlist/ldo_ea.spice || { echo "no Cc line in ldo_ea"; exit 1; }; \
 	  echo "Cc $$c"; $(SIM) -D netlist=$$dir/netlist loop --corner tt --out $$dir/signoff; done
 

@@ -201,8 +201,8 @@ N 280 600 300 600 {lab=VSS}
 C {lab_pin.sym} 300 600 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {0.15 uA sinks at the input and its replica} 220 662 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MSKR l=4u w=0.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 570 540 550 {lab=CREF}
-C {lab_pin.sym} 540 550 0 0 {name=l81 sig_type=std_logic lab=CREF}
+N 540 570 540 550 {lab=CAPR}
+C {lab_pin.sym} 540 550 0 0 {name=l81 sig_type=std_logic lab=CAPR}
 N 500 600 480 600 {lab=NB}
 C {lab_pin.sym} 480 600 0 0 {name=l82 sig_type=std_logic lab=NB}
 N 540 630 540 650 {lab=VSS}
@@ -224,8 +224,8 @@ N 1060 570 1060 550 {lab=D1R}
 C {lab_pin.sym} 1060 550 0 0 {name=l89 sig_type=std_logic lab=D1R}
 N 1020 600 1000 600 {lab=TB}
 C {lab_pin.sym} 1000 600 0 0 {name=l90 sig_type=std_logic lab=TB}
-N 1060 630 1060 650 {lab=CREF}
-C {lab_pin.sym} 1060 650 0 0 {name=l91 sig_type=std_logic lab=CREF}
+N 1060 630 1060 650 {lab=CAPR}
+C {lab_pin.sym} 1060 650 0 0 {name=l91 sig_type=std_logic lab=CAPR}
 N 1060 600 1080 600 {lab=VSS}
 C {lab_pin.sym} 1080 600 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=MTG l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -337,3 +337,23 @@ N 1060 970 1060 950 {lab=SRC}
 C {lab_pin.sym} 1060 950 0 0 {name=l137 sig_type=std_logic lab=SRC}
 N 1060 1000 1080 1000 {lab=VIN}
 C {lab_pin.sym} 1080 1000 0 1 {name=l138 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MCREF l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 20 1170 20 1150 {lab=CREF}
+C {lab_pin.sym} 20 1150 0 0 {name=l139 sig_type=std_logic lab=CREF}
+N -20 1200 -40 1200 {lab=CREF}
+C {lab_pin.sym} -40 1200 0 0 {name=l140 sig_type=std_logic lab=CREF}
+N 20 1230 20 1250 {lab=VSS}
+C {lab_pin.sym} 20 1250 0 0 {name=l141 sig_type=std_logic lab=VSS}
+N 20 1200 40 1200 {lab=VSS}
+C {lab_pin.sym} 40 1200 0 1 {name=l142 sig_type=std_logic lab=VSS}
+T {cref: copy of mtg at its own current} -40 1262 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1200 0 0 {name=MCREFL l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 280 1230 280 1250 {lab=CREF}
+C {lab_pin.sym} 280 1250 0 0 {name=l143 sig_type=std_logic lab=CREF}
+N 240 1200 220 1200 {lab=IB}
+C {lab_pin.sym} 220 1200 0 0 {name=l144 sig_type=std_logic lab=IB}
+N 280 1170 280 1150 {lab=VIN}
+C {lab_pin.sym} 280 1150 0 0 {name=l145 sig_type=std_logic lab=VIN}
+N 280 1200 300 1200 {lab=VIN}
+C {lab_pin.sym} 300 1200 0 1 {name=l146 sig_type=std_logic lab=VIN}
+T {copy of mtl} 220 1262 0 0 0.15 0.15 {}

@@ -73,8 +73,8 @@ T {pull-down 1:1} 2208 914 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2420 880 0 1 {name=MXN l=6u w=120u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2520 330 0 0 {name=MEN l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {off pull-up} 2548 364 0 0 0.17 0.17 {}
-C {sg13g2_pr/cap_cmim.sym} 2520 620 0 0 {name=CC model=cap_cmim w=44.4u l=44.4u m=1 spiceprefix=X}
-T {cc 3 pF} 2451 615 0 0 0.17 0.17 {}
+C {sg13g2_pr/cap_cmim.sym} 2520 620 0 0 {name=CC model=cap_cmim w=47.9u l=47.9u m=1 spiceprefix=X}
+T {cc 3.5 pF, margin against undershoot} 2451 615 0 0 0.17 0.17 {}
 C {lab_pin.sym} 2480 80 0 1 {name=l13 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2360 330 0 1 {name=l14 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 2180 330 0 0 {name=l15 sig_type=std_logic lab=PBC}
