@@ -82,3 +82,58 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - blocks ``main_psr`` at the threshold loads
      - ``psr`` reaches each load from below and from above and 20 mA also by start-up at full load, carries each state into an operating point and keeps the worst.
      - rows ``main_psr_tt``, ``main_psr``; figures ``state_*`` of ``psr``
+   * - R14
+     - The current amplifier's class-A output puts 886 nA sigma of DC into VG, 25.6 mV sigma at VOUT over the 30 seeds at tt.
+     - blocks ``output_error_*``
+     - Open. The AC-coupled cut (Cs of 1.94 pF and a servo that senses OUT and VG on PMOS gates) has no operating point in the whole regulator (doc/failures/cac-cs-servo-first-cut.md); the next cut senses with a tail-biased PMOS pair and a Cs of at least 2 pF.
+     - rows ``output_error_*`` over 30 samples at every corner; ``make review-r6``
+   * - R15
+     - Releasing BYP at 20 mA at ss_hot throws VOUT from 1.192 to 1.429 V, because bypass drains CAP and the amplifier recharges C_var through its gain.
+     - a mode change that no row saw
+     - Open with the current amplifier: stage 1 and its TGE loop are to stay biased in bypass. The ``modes`` bench now measures it: 123 to 129 mV at tt.
+     - ``make modes`` (BYP both ways at 1 and 20 mA, EN both ways at 20 mA, a slow load ramp)
+   * - R16
+     - Each detector step at constant load dips VOUT by 48 to 73 mV, because a deselected plate sits at VIN.
+     - a mode change, inside ``undershoot``
+     - Deselected plates are held at CREF, a copy of CAP's level made by a diode-connected copy of the TGE device, through break-before-make switches; a select puts 0.33 to 0.36 fC into CAP at tt. ``step`` runs 10 us.
+     - ``make modes`` (slow load ramp); row ``undershoot``
+   * - R17
+     - The phase margin falls to 44.4 degrees at 3 mA at ss_cold, between the loads benched.
+     - blocks ``phase_margin``
+     - ``loop`` runs 0.1, 0.3, 1, 2, 3, 5, 10 and 20 mA, active and bypassed. A series resistor with Cc made it worse (doc/failures/cc-series-resistor.md); a 10 uA Cc buffer and Cc of 3.5 pF give 48.0 degrees at tt and 47.2 at ss_cold.
+     - row ``phase_margin``
+   * - R18
+     - The undershoot is capped by the class-AB range of the input stage; VGN falls under the cascode bias.
+     - blocks ``undershoot``
+     - Cascode bias raised (VGN at 0.47 V or more during a step) and an auxiliary sink with bounded transconductance; still 201 mV at tt with Cc at 3.5 pF. The bounded-charge one-shot is next.
+     - row ``undershoot``; ``step`` prints overshoot, peak gate sink, the time at which the pass current meets the load and the ringing left at the end
+   * - R19
+     - Half of the ``dc`` samples and ``line`` at ss_cold find no operating point, and the AC benches lean on the transient fallback.
+     - blocks ``output_error_*``, ``dropout_line``
+     - ``dc``, ``line``, ``iq`` and ``startup`` are transients from zero supply; the AC benches take guesses solved at each corner, load and mode (doc/failures/operating-point-guesses.md).
+     - the whole CI: every sample gives a figure, and the transient-fallback notes are counted in doc/design-runs.md
+   * - R20
+     - A balanced current amplifier at 2 uA cannot be both matched and fast.
+     - blocks ``enhancer_*``
+     - AC coupling through Cs with a local servo, as R14; open.
+     - row ``cac_gain`` of signoff/cac_core.toml, not yet in place
+   * - R21
+     - A sharp dead zone in the auxiliary sink drifts with temperature and acts as a relay.
+     - can oscillate after a step
+     - The threshold is set by rppd source resistors and the sink's slope stays at 67 to 88 uS, under twice G_m; ``step`` shows no ringing in its last microsecond.
+     - ``step`` (``ring_pp_mv``, ``overshoot_mv``) at every corner
+   * - R22
+     - A load staircase read too early catches the detector's steps.
+     - false misses on ``output_error_*``
+     - Each stair of ``dc`` is 8 us, read 0.1 us before its end.
+     - rows ``output_error_*``
+   * - R23
+     - The systematic budget leaned on the current amplifier's DC; separate rest mirrors gave -8 mV.
+     - erodes ``output_error_*``
+     - The rest sink at VG follows a replica of the output stack (doc/failures/separate-rest-mirrors.md); nominal error within 3.1 mV at every corner without the current amplifier.
+     - ``dc`` nominal at every corner; ``tb/review/ea_offset.sp`` (4.1 mV sigma over 30 seeds at tt)
+   * - R24
+     - Inversion-mode C_var units sit at threshold at ss_cold and 1.62 V.
+     - blocks ``enhancer_10ma`` at ss_cold
+     - Accumulation-mode units (doc/failures/cvar-accumulation-units.md). The states are 1.36 to 1.40 apart at every corner, but their values and the detector thresholds are not yet reset from a sweep, and ss_cold still misses.
+     - row ``cvar_steps`` of signoff/cvar_bank.toml; ``make cvar-sweep``

@@ -14,21 +14,22 @@ lipcaplessldo is a capacitor-less 1.2 V low-dropout regulator for IHP SG13G2, bu
 
 ## Results
 
-The figures below come from the schematic: every block as transistors, with the kit's junction-area formulas and estimated wire loads, in `signoff run signoff/ldo.toml` of the commit that set Cc to 3 pF. The design is a first cut at tt; the corners and mismatch close next, and every row not met is on signoff/pending.
+The figures below come from the schematic: every block as transistors, with the kit's junction-area formulas and estimated wire loads, in `make signoff` (`signoff run signoff/ldo.toml`) of the commit that set Cc to 3.5 pF, before the largest step of `dc` was cut to 10 ns. The output error rows are mean and 3 sigma of 29 or 30 of the 30 fixed mismatch samples of each corner; the three samples that stopped there finish with the 10 ns step. Every row not met is on signoff/pending.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| rejection at 100 kHz, worst of 0.1 to 20 mA, enhancer active (dB) | at most -30 | -53.8 | -41.9 | -43.2 | -48.9 |
-| rejection at 100 kHz and 10 mA (dB) | at most -30 | -59.6 | -41.9 | -47.1 | -50.9 |
-| enhancer gain at 1, 10 and 20 mA (dB) | at least 8 | 18.5, 24.0, 19.1 | 9.0, 6.8, 21.5 | 20.7, 16.0, 15.3 | 13.8, 16.2, 19.5 |
-| phase margin, worst of 0.1 to 20 mA (deg) | at least 45 | 50.1 | 48.9 | 50.3 | 48.5 |
-| TGE loop phase margin, worst C_var state (deg) | at least 45 | 80.1 | 96.6 | 82.0 | 78.9 |
-| output error after start-up (mV) | within 36 | -2.3 | -6.8 | -1.1 | 5.5 |
-| undershoot, 0.1 to 20 mA in 500 ns (mV) | at most 200 | 238 | 205 | 298 | 318 |
-| output at 1.5 V less output at 1.8 V, 20 mA (mV) | within 12 | | no operating point | -0.54 | |
-| ground current at 0.1 mA (uA) | at most 80 | 46.7 | | | |
+| rejection at 100 kHz, worst of 0.1 to 20 mA, enhancer active (dB) | at most -30 | -50.3 | -39.1 | -33.7 | -43.9 |
+| rejection at 100 kHz and 10 mA (dB) | at most -30 | -53.4 | -39.4 | -47.2 | -45.3 |
+| enhancer gain at 1, 10 and 20 mA (dB) | at least 8 | 11.3, 13.6, 11.7 | 3.2, 2.0, 4.0 | 15.5, 16.9, 6.8 | 5.9, 7.6, 10.4 |
+| phase margin, worst of eight loads from 0.1 to 20 mA, active and bypassed (deg) | at least 45 | 48.0 | 47.2 | 49.1 | 44.5 |
+| TGE loop phase margin, worst C_var state (deg) | at least 45 | 79.9 | 97.0 | 82.0 | 77.8 |
+| output error after start-up (mV) | within 36 | 6.8 | 3.9 | 11.5 | 12.8 |
+| output error, mean and 3 sigma of mismatch (mV) | within 36 | 6.4 +/- 52.5 | 3.8 +/- 58.5 | 7.6 +/- 60.9 | 10.2 +/- 53.1 |
+| undershoot, 0.1 to 20 mA in 500 ns (mV) | at most 200 | 201 | 173 | 251 | 258 |
+| output at 1.5 V less output at 1.8 V, 20 mA (mV) | within 12 | | -0.10 | -0.05 | |
+| ground current at 0.1 mA (uA) | at most 80 | 56.8 | | | |
 
-At tt the output error without mismatch is -1.7 to -2.3 mV over load (`signoff sim signoff/ldo.toml dc --corner tt --samples 0`, schematic, before Cc was set to 3 pF). The mismatch rows have no figure yet, because about half of their samples find no operating point.
+The output error's spread is the current amplifier's class-A output (R14), which its AC-coupled cut will remove. The enhancer rows at ss_cold, ss_hot and ff_hot wait for the C_var states and thresholds to be reset with the new error amplifier and bank (doc/design-runs.md, section Second cut). The bank alone (`signoff run signoff/cvar_bank.toml`, schematic) steps by 1.36 to 1.40 at tt, ss_cold and ff_hot.
 
 ## Ports
 
@@ -47,14 +48,14 @@ At tt the output error without mismatch is -1.7 to -2.3 mV over load (`signoff s
 |---|---|---|
 | `ldo` | spice/ldo.spice | top level, wire loads, loop probe at the pass gate |
 | `ldo_bias` | xschem | beta multiplier (rppd) with start-up, a threshold-referred branch, EN power-down, three 1 uA sinks |
-| `ldo_ea` | xschem | push-pull error amplifier with a cross-coupled common-gate input and class-AB tails, Cc into the pull-down cascode |
+| `ldo_ea` | xschem | push-pull error amplifier with a cross-coupled common-gate input and class-AB tails, rest currents at VG set by a replica of the output stack, Cc of 3.5 pF into the pull-down cascode, an auxiliary pull-down with an rppd-defined threshold |
 | `ldo_pass` | xschem | 3.6 mm PMOS pass device, rhigh divider, feedforward MIM |
 | `cac` | spice/cac.spice | current amplifier with its loop-break probe |
-| `cac_core` | xschem | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica that cancels the DC (no stage-1 servo yet) |
-| `cvar_bank` | xschem | C_var: base section and three switched sections of PMOS gate capacitors |
+| `cac_core` | xschem | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica that cancels the DC, and CREF, a copy of the input level for the C_var bank |
+| `cvar_bank` | xschem | C_var: accumulation-mode PMOS units (gate on VIN, well and source-drain on the plate), a base of 12 units and sections of 5, 7 and 9, deselected plates held at CREF through break-before-make switches |
 | `region_det` | xschem | V_TRIG replica, three ratioed comparators with hysteresis, gated output drivers |
 
-The xschem netlists are built by `make netlists` into build/netlist and are never committed. The schematics were first placed from draft netlists by tools/draft_schematic.py and are kept as the sources since.
+The ports are those of the architecture, except that `cac_core` gives CREF to `cvar_bank` (ports VIN CAP CREF S1 S2 S3 VSS), because a deselected plate must sit at CAP's level and only the current amplifier knows it. The xschem netlists are built by `make netlists` into build/netlist and are never committed. `ldo_ea` and `cvar_bank` are drawn as schematics to read; `cac_core`, `ldo_bias`, `ldo_pass` and `region_det` are still placed as grids of devices and will be redrawn.
 
 ## Use
 
@@ -63,14 +64,14 @@ Two commands set up and run everything on a fresh machine with the chip tools (n
 | command | what it does |
 |---|---|
 | `make table` | the main job: builds the netlists and runs every whole-regulator bench once at tt, printing its figures |
-| `make test` | what CI runs: the tests of the project's measurement code, then `signoff run signoff/ldo.toml` |
+| `make test` | what CI runs: the tests of the project's measurement code, then `signoff run` on every configuration in signoff/ (ldo.toml and cvar_bank.toml) |
 
 `signoff` is the project's sign-off tool and must be installed; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of rows and parts not met or not built yet, which CI prints.
 
-Design runs too long for CI are make targets (`make cvar-sweep`, `make review-r1` to `make review-r13`); their results are recorded in doc/design-runs.md, and the design review's findings with the run that covers each in doc/design_review.rst. Each design failure met on the way has a note in doc/failures.
+Design runs too long for CI are make targets (`make modes`, `make cvar-sweep`, `make review-r1` to `make review-r13`); their results are recorded in doc/design-runs.md, and the design review's findings with the run that covers each in doc/design_review.rst. Each design failure met on the way has a note in doc/failures.
 
-Every bench works on the whole regulator except `tge` and `ea_transfer`, which drive the current amplifier and the error amplifier alone with the bias block and an ideal source on the gate. The whole-regulator benches include build/nodeset.inc, the operating-point guesses that `make netlists` writes with tools/nodesets.py.
+Every bench works on the whole regulator except `tge` and `ea_transfer`, which drive the current amplifier and the error amplifier alone with the bias block and an ideal source on the gate, and `cvar_steps` (signoff/cvar_bank.toml), which measures the bank alone from the AC current into a held CAP at 0.5, 0.65 and 0.8 V.
 
 ## Simulation set-up
 
-Every deck runs with `gear reltol=1e-4`. Operating points of the whole regulator start from the guesses in build/nodeset.inc, taken from start-up transients at 10 mA for the three supplies of the corners; without them Newton's method fails at some loads (doc/failures/operating-point-guesses.md). Where a guess is still too far, ngspice falls back to stepping or to its transient start, and signoff notes it.
+Every deck runs with `gear reltol=1e-4`. The DC figures (`dc`, `line`, `iq`, `startup`, `modes`) come from transients that start from zero supply, so they need no operating point and every mismatch sample gives a figure: `dc` reads the output at the end of each 8 us stair of a load staircase after start-up, and `line` reads it after start-up at 1.8 V and after a ramp of 30 mV/us to 1.5 V at 20 mA. The AC benches and `step` start from operating points guessed in build/nodeset.inc, which `make netlists` writes with tools/nodesets.py: at each corner, enhancer active and bypassed, a start-up and a staircase through the eight loads of `loop` seed an operating point at each load, and the solved points become the guesses. A bench picks its guess by supply, by `nodeset_hot` (set from the temperature, since ss_cold and ss_hot share 1.62 V), by `guess_load` and by `guess_bypass` (doc/failures/operating-point-guesses.md).

@@ -1,6 +1,6 @@
 # Design runs
 
-These are the runs outside CI that the design review asks for, with what each printed. Every figure comes from the schematic (transistors, the kit's junction-area formulas, estimated wire loads) of the first whole-regulator cut. Runs not yet made are named as such.
+These are the runs outside CI that the design review asks for, with what each printed. Every figure comes from the schematic (transistors, the kit's junction-area formulas, estimated wire loads). The sections up to Findings were run on the first whole-regulator cut; the section on the second cut was run on the error amplifier with its replica rest mirror and auxiliary sink and the accumulation-mode bank. Runs not yet made are named as such.
 
 ## CI
 
@@ -38,3 +38,45 @@ The base section was set from the tt row: 11 units (24.1 fF), within 7 % of the 
 | R12 | `psr` at tt in CI | -59.6 dB at 10 mA, below the -40 dB stretch. |
 | R13 | `make review-r13` (amplifier output current against input error, gate held at VIN - 0.65 V) | at ss_cold -5.91, -1.89, -0.39, +0.37, +1.12, +2.61 and +6.21 uA for -100, -30, -10, 0, +10, +30 and +100 mV; at ff_hot -5.70, -1.69, -0.43, +0.20, +0.83, +2.09 and +6.00 uA. Single-valued and monotonic at both corners; each point is an operating point of its own, not a sweep in both directions. |
 | C1 | `psr` in CI | every load reached from below and from above held state 0 at tt, and 20 mA held state 2 from every side at ss_cold; start-up at 20 mA left S1 high after 30 us, which no operating point holds, so the figure uses state 0 (doc/failures/psr-state-not-held.md). |
+
+## Second cut
+
+### Cc with the new error amplifier
+
+Cc set on copies of the netlists as in `make review-r2`, error amplifier with the replica rest mirror, the first bank, tt unless named. Phase margin is the worst of the eight loads of `loop`, active and bypassed; undershoot from `step`.
+
+| Cc | worst margin (deg) | where | undershoot (mV) |
+|---|---|---|---|
+| 3 pF | 41.1 | 0.1 mA, bypassed | 217 |
+| 3.5 pF | 48.0 | 0.1 mA, bypassed | 201 |
+| 4 pF | 46.1 | 5 mA, bypassed | 188 |
+| 4 pF, ss_cold | 43.1 | 3 mA, bypassed | |
+| 4 pF, ss_hot | | | 234 |
+| 5 pF | 40.0 | 3 mA, bypassed | 170 |
+
+Light load wants more Cc and the middle loads less, as in the first cut, and the undershoot falls as Cc grows. Cc is 3.5 pF, where `loop` at ss_cold reads 47.2 degrees (3 mA, bypassed). The undershoot row needs the bounded-charge sink rather than more Cc.
+
+### Enhancer with the new blocks
+
+`psr` with each combination of error amplifier and bank, improvement at 0.1, 1, 10 and 20 mA in dB and the worst active rejection.
+
+| amplifier, bank | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| first, first (landed before) | 17.8, 18.5, 24.0, 19.1; -53.8 | 9.0, 9.0, 6.8, 10.1; -41.9 | 15.3 to 21.5; -43.2 | 13.8 to 19.5; -48.9 |
+| first, accumulation | 17.4, 18.1, 23.7, 19.6; -53.7 | 7.0, 6.8, 5.3, 7.6; -40.4 | 20.2, 20.1, 17.9, 18.6; -46.5 | 9.2, 9.3, 11.0, 13.9; -44.4 |
+| replica rest mirror, first | 10.8, 11.5, 13.6, 11.4; -50.1 | 5.2, 5.0, 3.3, 6.0; -40.7 | 15.6, 15.8, 15.9, 4.9; -31.8 | not run |
+| replica rest mirror, accumulation (landed) | 10.6, 11.3, 13.6, 11.7; -50.3 | 3.3, 3.2, 2.0, 4.0; -39.1 | 15.5, 15.5, 16.9, 6.8; -33.7 | see CI |
+
+The accumulation-mode bank is about 12 % smaller at ss_cold than at tt, and the new amplifier lowers the improvement at every corner while it lowers the bypassed rejection by about 5 dB. The C_var values and thresholds were set for the first cut and must be reset from `make cvar-sweep` with the new blocks; until then `enhancer_*` at ss_cold and ss_hot are open.
+
+### Error amplifier alone
+
+Bias block, error amplifier and pass device, no current amplifier, an operating point at each load. Nominal output error in mV at 0.1, 1 and 10 mA: tt +1.36, +1.28, +1.12; ss_cold +0.61, +0.55, no operating point; ss_hot +3.06, +2.85, +2.57; ff_hot +1.79, +1.51, +1.30 (the first amplifier read -8.3, -9.8, -8.0 and -6.2 mV at 0.1 mA on the same deck). `tb/review/ea_offset.sp` at tt over 30 seeds, from a start-up transient at 1 mA: mean +3.74 mV, sigma 4.09 mV, from -2.68 to +12.67 mV. The auxiliary sink, with VG held, is zero at rest, rises at 67 to 88 uS against a G_m at rest of 50 to 75 uS, tops out at 9 to 13 uA, and starts at 38 to 45 mV of error (measured before its last trim).
+
+### C_var bank alone
+
+`signoff sim signoff/cvar_bank.toml cvar_steps` with CAP held at 0.5, 0.65 and 0.8 V: states of 23.9, 33.4, 46.6 and 63.4 fF at tt (0.65 V), 20.6 to 54.8 fF at ss_cold and 26.9 to 71.1 fF at ff_hot; adjacent ratios 1.36 to 1.40 and a lag of at most 0.04 degrees at 100 kHz. A select puts 0.33 to 0.36 fC into a held CAP at tt and ss_cold, a deselect -0.09 to -0.18 fC.
+
+### Mode changes
+
+`make modes` at tt only so far (first current amplifier): BYP high moves VOUT by -6.5 mV at 1 mA and -6.2 mV at 20 mA; BYP low by +122.7 and +128.7 mV; EN falling at 20 mA gives no rise; EN rising overshoots by 116.9 mV. The load ramp at tt held state 0 throughout. The run was made before the new error amplifier and bank went in; the other corners are not run.
