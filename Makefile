@@ -48,7 +48,7 @@ SIM := signoff sim signoff/ldo.toml
 REVIEW := build/review
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 .PHONY: modes cvar-sweep review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 \
-	review-r10 review-r11 review-r12 review-r13 crossings
+	review-r10 review-r11 review-r12 review-r13 review-r23 crossings
 
 # every mode change under load: BYP and EN both ways, and a slow load ramp through the detector states
 modes: netlists
@@ -81,6 +81,11 @@ review-r6 review-r7: netlists
 	cp $(SPICEINIT) $(REVIEW)/r6/ && cd $(REVIEW)/r6 && ngspice -b ../../../tb/review/cac_offset.sp | grep '^sample'
 	cp $(SPICEINIT) $(REVIEW)/r7/ && cd $(REVIEW)/r7 && ngspice -b ../../../tb/review/divider_offset.sp | grep '^sample'
 
+# the error amplifier and divider alone, 30 mismatch samples from start-up transients
+review-r23: netlists
+	@mkdir -p $(REVIEW)/r23
+	cp $(SPICEINIT) $(REVIEW)/r23/ && cd $(REVIEW)/r23 && ngspice -b ../../../tb/review/ea_offset.sp | grep '^sample'
+
 review-r8: netlists
 	$(SIM) dc --corner tt,ss_cold,ss_hot,ff_hot --samples 30 --out $(REVIEW)/r8
 
@@ -96,7 +101,7 @@ review-r12: netlists
 review-r13: netlists
 	$(SIM) ea_transfer --corner ss_cold,ff_hot --out $(REVIEW)/r13
 
-review: review-r1 review-r2 review-r3 review-r4 review-r6 review-r8 review-r10 review-r11 review-r13
+review: review-r1 review-r2 review-r3 review-r4 review-r6 review-r8 review-r10 review-r11 review-r13 review-r23
 
 clean:
 	rm -rf build

@@ -131,7 +131,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
      - The systematic budget leaned on the current amplifier's DC; separate rest mirrors gave -8 mV.
      - erodes ``output_error_*``
      - The rest sink at VG follows a replica of the output stack (doc/failures/separate-rest-mirrors.md); nominal error within 3.1 mV at every corner without the current amplifier.
-     - ``dc`` nominal at every corner; ``tb/review/ea_offset.sp`` (4.1 mV sigma over 30 seeds at tt)
+     - ``dc`` nominal at every corner; ``make review-r23`` (4.1 mV sigma over 30 seeds at tt)
    * - R24
      - Inversion-mode C_var units sit at threshold at ss_cold and 1.62 V.
      - blocks ``enhancer_10ma`` at ss_cold

@@ -68,7 +68,7 @@ Two commands set up and run everything on a fresh machine with the chip tools (n
 
 `signoff` is the project's sign-off tool and must be installed; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of rows and parts not met or not built yet, which CI prints.
 
-Design runs too long for CI are make targets (`make modes`, `make cvar-sweep`, `make review-r1` to `make review-r13`); their results are recorded in doc/design-runs.md, and the design review's findings with the run that covers each in doc/design_review.rst. Each design failure met on the way has a note in doc/failures.
+Design runs too long for CI are make targets (`make modes`, `make cvar-sweep`, `make review-r1` to `make review-r13`, `make review-r23`); their results are recorded in doc/design-runs.md, and the design review's findings with the run that covers each in doc/design_review.rst. Each design failure met on the way has a note in doc/failures.
 
 Every bench works on the whole regulator except `tge` and `ea_transfer`, which drive the current amplifier and the error amplifier alone with the bias block and an ideal source on the gate, and `cvar_steps` (signoff/cvar_bank.toml), which measures the bank alone from the AC current into a held CAP at 0.5, 0.65 and 0.8 V.
 
