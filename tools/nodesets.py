@@ -38,8 +38,7 @@ STAIR = 5e-6
 EDGE = 0.2e-6
 SETTLED = 1e-3
 
-DECK = """nodeset source: start-up and load staircase
-.lib {models}/cornerMOShv.lib mos_{process}
+SETUP = """.lib {models}/cornerMOShv.lib mos_{process}
 .lib {models}/cornerRES.lib res_{passive}
 .lib {models}/cornerCAP.lib cap_{passive}
 .option gear reltol=1e-4
@@ -47,22 +46,40 @@ DECK = """nodeset source: start-up and load staircase
 .param vdd={vdd}
 {includes}
 xldo vin vout vref en byp 0 ldo
-vin vin 0 pwl(0 0 10u {vdd})
 vref0 vref0 0 0.6
 rref vref0 vref 10k
 cref vref 0 2p
 ren vin en 1k
 vbyp byp0 0 {bypass_level}
 rbyp byp0 byp 1k
+cload vout 0 100p
+"""
+
+STAIRCASE = """vin vin 0 pwl(0 0 10u {vdd})
 vstair stair 0 pwl({stair})
 bload vout 0 i=v(stair)*tanh(max(v(vout),0)/50m)
-cload vout 0 100p
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 20n {stop} 0 20n uic
 wrdata settled.txt all
+.endc
+.end
+"""
+
+OPERATING_POINT = """vin vin 0 {vdd}
+.param iload=0.1m
+iload vout 0 {{iload}}
+{nodesets}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+alterparam iload={load}m
+reset
+op
+wrdata op.txt all
 .endc
 .end
 """
@@ -101,45 +118,13 @@ def read_ends(table):
     return ends
 
 
-OP_DECK = """nodeset source: operating points seeded from the staircase
-.lib {models}/cornerMOShv.lib mos_{process}
-.lib {models}/cornerRES.lib res_{passive}
-.lib {models}/cornerCAP.lib cap_{passive}
-.option gear reltol=1e-4
-.temp {temp}
-.param vdd={vdd} iload=0.1m
-{includes}
-xldo vin vout vref en byp 0 ldo
-vin vin 0 {vdd}
-vref0 vref0 0 0.6
-rref vref0 vref 10k
-cref vref 0 2p
-ren vin en 1k
-vbyp byp0 0 {bypass_level}
-rbyp byp0 byp 1k
-iload vout 0 {{iload}}
-cload vout 0 100p
-{nodesets}
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-alterparam iload={load}m
-reset
-op
-wrdata op.txt all
-.endc
-.end
-"""
-
-
-def solve(folder, deck, load, ends, wanted):
+def solve(folder, deck, vdd, load, ends, wanted):
     """The operating point at one load, seeded with the staircase's settled voltages there."""
     nodesets = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in ends.items())
     run = folder / f"op_{load:g}"
     run.mkdir(exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT.read_text())
-    (run / "run.sp").write_text(deck.format(load=load, nodesets=nodesets))
+    (run / "run.sp").write_text(deck + OPERATING_POINT.format(vdd=vdd, load=load, nodesets=nodesets))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"})
     (run / "run.log").write_text(result.stdout + result.stderr)
@@ -165,10 +150,11 @@ def settle(corner, bypass):
     includes += [ROOT / "spice" / "ldo.spice"]
     points, stop = stair_points()
     stair = " ".join(f"{time:.4g} {load * 1e-3:.4g}" for time, load in points)
-    deck = DECK.format(models=MODELS, process=process, passive=passive, temp=temp, vdd=vdd,
-                       bypass_level=vdd if bypass else 0, stair=stair, stop=f"{stop:.4g}",
-                       includes="\n".join(f".include {path}" for path in includes))
-    (folder / "run.sp").write_text(deck)
+    setup = SETUP.format(models=MODELS, process=process, passive=passive, temp=temp, vdd=vdd,
+                         bypass_level=vdd if bypass else 0,
+                         includes="\n".join(f".include {path}" for path in includes))
+    (folder / "run.sp").write_text("nodeset source: start-up and load staircase\n" + setup
+                                   + STAIRCASE.format(vdd=vdd, stair=stair, stop=f"{stop:.4g}"))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"})
     (folder / "run.log").write_text(result.stdout + result.stderr)
@@ -178,14 +164,12 @@ def settle(corner, bypass):
     ends = read_ends(table)
     wanted = {name for name in table.read_text().split("\n", 1)[0].split()
               if (name.startswith("xldo.") and "#" not in name) or name == "vout"}
-    op_deck = OP_DECK.replace("{models}", str(MODELS)).replace("{process}", process).replace(
-        "{passive}", passive).replace("{temp}", str(temp)).replace("{vdd}", str(vdd)).replace(
-        "{bypass_level}", str(vdd if bypass else 0)).replace(
-        "{includes}", "\n".join(f".include {path}" for path in includes))
+    op_deck = "nodeset source: operating points seeded from the staircase\n" + setup
     # each load is seeded from the last load solved, which is nearer than the transient's voltages
     solved, seed = {}, ends[LOADS[0]]
     for load in LOADS:
-        solved[load] = solve(folder, op_deck, load, seed, wanted) or solve(folder, op_deck, load, ends[load], wanted)
+        solved[load] = (solve(folder, op_deck, vdd, load, seed, wanted)
+                        or solve(folder, op_deck, vdd, load, ends[load], wanted))
         if solved[load] is None:
             sys.exit(f"nodesets: no operating point at {load} mA in {folder}, see its op runs")
         seed = solved[load]
