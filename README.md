@@ -14,7 +14,7 @@ lipcaplessldo is a capacitor-less 1.2 V low-dropout regulator for IHP SG13G2, bu
 
 ## Results
 
-The figures below come from the schematic: every block as transistors, with the kit's junction-area formulas and estimated wire loads, in `make signoff` (`signoff run signoff/ldo.toml`) of the commit that set Cc to 3.5 pF, before the largest step of `dc` was cut to 10 ns. The output error rows are mean and 3 sigma of 29 or 30 of the 30 fixed mismatch samples of each corner; the three samples that stopped there finish with the 10 ns step. Every row not met is on signoff/pending.
+The figures below come from the schematic: every block as transistors, with the kit's junction-area formulas and estimated wire loads, in `make signoff` (`signoff run signoff/ldo.toml`) of the commit that set Cc to 3.5 pF. The output error rows are mean and 3 sigma of 29 or 30 of the 30 fixed mismatch samples of each corner; three to six samples stop at the bias block's EN inverter during start-up, which is not mended yet (doc/failures/start-up-after-an-analysis.md). Every row not met is on signoff/pending.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
