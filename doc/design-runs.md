@@ -4,7 +4,7 @@ These are the runs outside CI that the design review asks for, with what each pr
 
 ## CI
 
-The whole `bash .ci/run` on a clean clone took 655 s on 8 cores (R9): 584 s for the spec check, with 120 `dc` samples and `psr` at four corners as the longest parts, and 50 s for the planted fault. The verdict was SIGNOFF OPEN. Measured per run, `psr` took 37 to 50 s at tt against its 60 s budget, while some `dc` mismatch samples took up to 55 s against 10 s, because their operating points fall back to stepping (see doc/failures/operating-point-guesses.md).
+The whole `bash .ci/run` on a clean clone of the second cut took 370 s on 8 cores: both configurations ended SIGNOFF OPEN and the planted fault was caught in 24 s. The spec check of signoff/ldo.toml took 233 s, with 120 `dc` samples from transients, `loop` at eight loads in both modes and `psr` at four corners. Before it, the first cut's run took 655 s (R9): 584 s for the spec check, with 120 `dc` samples and `psr` at four corners as the longest parts, and 50 s for the planted fault. The verdict was SIGNOFF OPEN. Measured per run, `psr` took 37 to 50 s at tt against its 60 s budget, while some `dc` mismatch samples took up to 55 s against 10 s, because their operating points fall back to stepping (see doc/failures/operating-point-guesses.md).
 
 ## C_var sweep
 
@@ -79,4 +79,14 @@ Bias block, error amplifier and pass device, no current amplifier, an operating 
 
 ### Mode changes
 
-`make modes` at tt only so far (first current amplifier): BYP high moves VOUT by -6.5 mV at 1 mA and -6.2 mV at 20 mA; BYP low by +122.7 and +128.7 mV; EN falling at 20 mA gives no rise; EN rising overshoots by 116.9 mV. The load ramp at tt held state 0 throughout. The run was made before the new error amplifier and bank went in; the other corners are not run.
+`make modes` (excursion of VOUT in mV at each change; the ramp goes from 0.1 to 20 mA and back in 100 us each way):
+
+| change | ss_cold | ss_hot |
+|---|---|---|
+| BYP high, 1 mA and 20 mA | -3.4, -3.0 | -8.2, -7.7 |
+| BYP low, 1 mA and 20 mA | +112.2, +113.7 | +118.3, +139.7 |
+| EN low, 20 mA, largest rise | 0.0 | 0.0 |
+| EN high, 20 mA, overshoot | 90.3 | 84.9 |
+| detector steps on the ramp | 2 steps, worst -2.2 (highest state 1) | 4 steps, worst -2.2 (highest state 2) |
+
+With the deselected plates held at CREF each detector step now moves VOUT by about 2 mV (48 to 73 mV in the first cut). Releasing BYP still throws VOUT up by more than 100 mV, because bypass still cuts the current amplifier's first stage, and EN rising overshoots by 85 to 90 mV; both miss the 50 mV target. The runs at tt and ff_hot stopped with 'timestep too small' in the bias block, at its EN inverter during start-up (tt) and at its core when EN rose again (ff_hot), as some `dc` samples do (doc/failures/start-up-after-an-analysis.md). An earlier run at tt, before the new error amplifier and bank, gave +122.7 and +128.7 mV at BYP release and 116.9 mV at EN rising.
