@@ -341,7 +341,6 @@ def excursion(time, signal, reference_at, start, stop):
 
 # edges of tb/modes.sp: the mode is changed at 20 us and changed back at 30 us
 MODE_EDGES = (20e-6, 30e-6)
-MODE_END = {"byp": 40e-6, "en": 45e-6}
 
 
 def mode_pin_checked(table, pin, high_between):
@@ -367,18 +366,17 @@ def state_changes(table):
 
 def bench_modes(folder, settle=0.2e-6, window=3e-6):
     figures = {}
+    first, second = MODE_EDGES
     for load in (1.0, 20.0):
         table = read_table(folder / f"modes_byp_{deck_label(load)}.txt")
         mode_pin_checked(table, "byp", True)
         time, vout = column(table, "time"), column(table, "v(vout)")
-        first, second = MODE_EDGES
         figures[f"byp_high_{load_label(load)}_mv"] = 1000.0 * excursion(time, vout, first - 0.1e-6, first, second)
         figures[f"byp_low_{load_label(load)}_mv"] = 1000.0 * excursion(time, vout, second - 0.1e-6, second,
-                                                                     MODE_END["byp"])
+                                                                     time[-1])
     table = read_table(folder / "modes_en_20m.txt")
     mode_pin_checked(table, "en", False)
     time, vout = column(table, "time"), column(table, "v(vout)")
-    first, second = MODE_EDGES
     before = value_at(time, vout, first - 0.1e-6)
     falling = (time >= first) & (time <= second)
     figures["en_low_rise_mv"] = float((vout[falling].max() - before) * 1000.0)
