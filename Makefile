@@ -17,10 +17,14 @@ netlists: $(NETLISTS) build/nodeset.inc
 build/nodeset.inc: $(NETLISTS) spice/ldo.spice spice/cac.spice tools/nodesets.py
 	python3 tools/nodesets.py
 
+# cvar_bank places cvar_switch three times; its netlist carries the subcircuit
+build/netlist/cvar_bank.spice: xschem/cvar_switch.sch xschem/cvar_switch.sym
+
 # xschem needs a settings folder under HOME; runs in parallel need the memory undo
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(abspath $(@D)) -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
 
