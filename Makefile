@@ -7,11 +7,29 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ldo_bias ldo_ea ldo_pass cac_core cvar_bank region_det
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists signoff table test clean
+.PHONY: all setup netlists layout layout-png signoff table test clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS) build/nodeset.inc
+
+# the drawn core: one Magic script a cell writes its GDS under build/layout
+PYTHON_EXE ?= /opt/eda/bin/python
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := cvar_bank
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/$*.gds
+	cd $(@D) && LAYOUT_OUT=$(abspath $(@D)) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@; see $(@D)/$*.log"; exit 1; }
+	@! grep -E "wrong # args|invalid command|can't read|Magic error" $(@D)/$*.log || { echo "errors in $(@D)/$*.log"; exit 1; }
+
+# pictures of the drawn cells for doc/, made outside CI
+layout-png: $(LAYOUTS)
+	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
 
 # operating-point guesses for the whole-regulator benches, from start-up transients
 build/nodeset.inc: $(NETLISTS) spice/ldo.spice spice/cac.spice tools/nodesets.py
@@ -34,7 +52,7 @@ setup:
 
 # every configuration in signoff/, each run whole; the last line of each is its verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the tests: measurement code, then the whole sign-off

@@ -93,8 +93,14 @@ def stair_points():
     return points, at
 
 
+# inner nodes of the drawn cells are named by the extraction, so they get no guess
+DRAWN = ("xldo.xcvar.",)
+
+
 def guessed(name):
-    """A node of the regulator's own, not a device's inner node."""
+    """A node of the regulator's own, not a device's inner node nor one inside a drawn cell."""
+    if name.startswith(DRAWN):
+        return False
     return (name.startswith("xldo.") and "#" not in name) or name == "vout"
 
 

@@ -1,0 +1,14 @@
+"""Draw a GDS with the kit's layer colours into a PNG; makes doc/*_layout.png (make layout-png)."""
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props("/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 700)
