@@ -52,10 +52,11 @@ The output error's spread is the current amplifier's class-A output (R14), which
 | `ldo_pass` | xschem | 3.6 mm PMOS pass device, rhigh divider, feedforward MIM |
 | `cac` | spice/cac.spice | current amplifier with its loop-break probe |
 | `cac_core` | xschem | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica that cancels the DC, and CREF, a copy of the input level for the C_var bank |
-| `cvar_bank` | xschem | C_var: accumulation-mode PMOS units (gate on VIN, well and source-drain on the plate), a base of 12 units and sections of 5, 7 and 9, deselected plates held at CREF through break-before-make switches |
+| `cvar_bank` | xschem, drawn (layout/cvar_bank.tcl) | C_var: accumulation-mode PMOS units (gate on VIN, well and source-drain on the plate), a base of 12 units and sections of 5, 7 and 9, each section joined to CAP or held at CREF by a `cvar_switch` |
+| `cvar_switch` | xschem | one section's switch: a transmission gate to CAP and one to CREF, driven break-before-make by two cross-coupled NOR gates with two-inverter delays |
 | `region_det` | xschem | V_TRIG replica, three ratioed comparators with hysteresis, gated output drivers |
 
-The ports are those of the architecture, except that `cac_core` gives CREF to `cvar_bank` (ports VIN CAP CREF S1 S2 S3 VSS), because a deselected plate must sit at CAP's level and only the current amplifier knows it. The xschem netlists are built by `make netlists` into build/netlist and are never committed. `ldo_ea` and `cvar_bank` are drawn as schematics to read; `cac_core`, `ldo_bias`, `ldo_pass` and `region_det` are still placed as grids of devices and will be redrawn.
+The ports are those of the architecture, except that `cac_core` gives CREF to `cvar_bank` (ports VIN CAP CREF S1 S2 S3 VSS), because a deselected plate must sit at CAP's level and only the current amplifier knows it. The xschem netlists are built by `make netlists` into build/netlist and are never committed. `ldo_ea`, `cvar_bank` and `cvar_switch` are drawn as schematics to read; `cac_core`, `ldo_bias`, `ldo_pass` and `region_det` are still placed as grids of devices and will be redrawn.
 
 ## Use
 
@@ -64,13 +65,17 @@ Two commands set up and run everything on a fresh machine with the chip tools (n
 | command | what it does |
 |---|---|
 | `make table` | the main job: builds the netlists and runs every whole-regulator bench once at tt, printing its figures |
-| `make test` | what CI runs: the tests of the project's measurement code, then `signoff run` on every configuration in signoff/ (ldo.toml and cvar_bank.toml) |
+| `make test` | what CI runs: the tests of the project's measurement code, then `signoff run` on every configuration in signoff/ (ldo.toml, cac_core.toml and cvar_bank.toml) |
 
 `signoff` is the project's sign-off tool and must be installed; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the list of rows and parts not met or not built yet, which CI prints.
 
 Design runs too long for CI are make targets (`make modes`, `make cvar-sweep`, `make review-r1` to `make review-r13`, `make review-r23`); their results are recorded in doc/design-runs.md, and the design review's findings with the run that covers each in doc/design_review.rst. Each design failure met on the way has a note in doc/failures.
 
 Every bench works on the whole regulator except `tge` and `ea_transfer`, which drive the current amplifier and the error amplifier alone with the bias block and an ideal source on the gate, and `cvar_steps` (signoff/cvar_bank.toml), which measures the bank alone from the AC current into a held CAP at 0.5, 0.65 and 0.8 V.
+
+## Layout
+
+`cvar_bank` is drawn in Magic by layout/cvar_bank.tcl from the kit's device generators; `make layout` writes build/layout/cvar_bank.gds (never committed) and `make layout-png` draws doc/cvar_bank_layout.png. The units sit in one row of mirrored half sections (a dummy, the base and sections 1 to 3, then the same in reverse, and a dummy), each half one multi-finger device in its own n-well and guard ring, so that every section's two halves share a centroid; a section of odd count has halves one unit apart. Below them the three section switches are placed as one cell, each a row of devices with their own guard rings under a channel of metal3 tracks, and metal4 straps at the right join the tracks of each net. The cell is 4265 um2, above the 0.006 mm2 that the architecture gives the whole core, because every switch device has a guard ring of its own. `signoff run signoff/cvar_bank.toml` checks it (DRC, LVS, extraction, `cvar_steps` on the extraction and a planted layout fault), and signoff/ldo.toml simulates the regulator with its extraction. `cac_core` is not drawn yet.
 
 ## Simulation set-up
 
