@@ -90,3 +90,24 @@ Bias block, error amplifier and pass device, no current amplifier, an operating 
 | detector steps on the ramp | 2 steps, worst -2.2 (highest state 1) | 4 steps, worst -2.2 (highest state 2) |
 
 With the deselected plates held at CREF each detector step now moves VOUT by about 2 mV (48 to 73 mV in the first cut). Releasing BYP still throws VOUT up by more than 100 mV, because bypass still cuts the current amplifier's first stage, and EN rising overshoots by 85 to 90 mV; both miss the 50 mV target. The runs at tt and ff_hot stopped with 'timestep too small' in the bias block, at its EN inverter during start-up (tt) and at its core when EN rose again (ff_hot), as some `dc` samples do (doc/failures/start-up-after-an-analysis.md). An earlier run at tt, before the new error amplifier and bank, gave +122.7 and +128.7 mV at BYP release and 116.9 mV at EN rising.
+
+## Drawn bank
+
+`signoff run signoff/cvar_bank.toml` on layout/cvar_bank.tcl: zero DRC errors, LVS match, 4265 um2, 963 fF of extracted wiring in all, of which 104 fF on CAP and 7.8 fF from CAP to VIN. `cvar_steps` on the extraction reads a smallest step of 1.328 at ss_cold (1.327 to 1.332 over the corners; the schematic gave 1.36). The first drawing, with full-width tracks, put 166 fF on CAP and 23 fF of it to VIN (doc/failures/core-wiring-on-cap.md).
+
+`psr` with the extracted bank and every other block from its schematic (`signoff sim signoff/ldo.toml psr`), improvement at 1, 10 and 20 mA in dB and the worst active rejection:
+
+| corner | improvement | worst rejection (dB) |
+|---|---|---|
+| tt | 8.0, 12.0, 16.3 | -48.3 |
+| ss_cold | -3.7, -3.5, 1.9 | -34.0 |
+| ff_hot | 4.6, 6.3, 8.9 | -42.6 |
+
+`signoff sim signoff/ldo.toml cvar_sweep` with the extracted bank (C_var swept by an ideal capacitor beside the bank, in the state the detector holds) places the null of the 100 kHz rejection as follows, with the bank's own value in the state held:
+
+| corner | 0.1 mA | 1 mA | 10 mA | 20 mA |
+|---|---|---|---|---|
+| tt, 1.8 V | 22 fF (bank 26.5) | 22 fF (26.5) | 25 fF (26.5) | not finished |
+| ss_cold, 1.62 V | 50 fF or more (23.4) | 50 fF or more (23.4) | 50 fF or more (23.4) | above 36 fF (39.8) |
+
+At tt the base state is about 20 % above the null. At ss_cold the null lies at twice the tt value or more at every load while the detector still holds state 0, so the current amplifier's injection needs about twice the C_var there; the null at -54 to -58 dB shows that the cancellation itself still works. The states and thresholds cannot meet both corners with the present detector, which does not see what moves the optimum at ss_cold (the pass device's gate drive at low supply and temperature, not its region alone). The sweeps at ss_hot and ff_hot and at 1.62 and 1.98 V were not run in this session; the enhancer rows stay open.
