@@ -108,6 +108,6 @@ With the deselected plates held at CREF each detector step now moves VOUT by abo
 | corner | 0.1 mA | 1 mA | 10 mA | 20 mA |
 |---|---|---|---|---|
 | tt, 1.8 V | 22.6 fF (bank 26.5) | 22.8 fF (26.5) | 24.3 fF (26.5) | 26.8 fF (26.5) |
-| ss_cold, 1.62 V | 50 fF or more (23.4) | 50 fF or more (23.4) | 50 fF or more (23.4) | above 36 fF (39.8) |
+| ss_cold, 1.62 V | 50 fF or more (23.4) | 50 fF or more (23.4) | 50 fF or more (23.4) | above 36 fF (39.8), the run stopped at 36 fF with no operating point |
 
 At tt the base state is 17 % above the null at light load and on it at 20 mA, where the detector still holds state 0, so one base of about 10 units would serve tt from 0.1 to 20 mA. At ss_cold the null lies at twice the tt value or more at every load while the detector still holds state 0, so the current amplifier's injection needs about twice the C_var there; the null at -54 to -58 dB shows that the cancellation itself still works. The present states and thresholds cannot serve both corners, and what moves the optimum at ss_cold has not been found yet; the detector holds state 0 at both corners from 0.1 to 10 mA. The sweeps at ss_hot and ff_hot and at 1.62 and 1.98 V were not run in this session; the enhancer rows stay open.
