@@ -76,6 +76,11 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 modes: netlists
 	$(SIM) modes --corner tt,ss_cold,ss_hot,ff_hot --out $(REVIEW)/modes
 
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges
+CROSSINGS := ss_cold_1v5,ss_cold_1v62,ff_hot_1v62,ss_bcs,ff_wcs
+crossings: netlists
+	signoff sim tb/crossings.toml startup ea_transfer tge cac_gain cvar_steps --corner $(CROSSINGS) --out $(REVIEW)/crossings
+
 cvar-sweep: netlists
 	$(SIM) cvar_sweep --corner tt,ss_cold,ss_hot --at vdd=1.62,1.8,1.98 --out $(REVIEW)/cvar_sweep
 
