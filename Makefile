@@ -16,7 +16,7 @@ netlists: $(NETLISTS) build/nodeset.inc
 # the drawn core: one Magic script a cell writes its GDS under build/layout
 PYTHON_EXE ?= /opt/eda/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := cvar_bank
+DRAWN := cvar_bank cac_core
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
