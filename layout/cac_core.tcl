@@ -197,7 +197,7 @@ set stage1_devices [concat [dummy pmos 0.5 2] {
     MM20B pmos 10.5 2 21 VIN D1 D2
     MD1B  pmos 0.5  2 1  VIN D1 D1
 } [dummy pmos 0.5 2]]
-set stage1_nets {D2 D1 VIN}
+set stage1_nets {D2 VIN D1}
 
 # replica mirror over two rows, crossed so that the diode and its 49x copy share a centroid
 set replica_low [concat [dummy pmos 0.5 2] {
@@ -208,7 +208,8 @@ set replica_high [concat [dummy pmos 0.5 2] {
     MSRCB  pmos 24.5 2 49 VIN D1R SRC
     MD1RB  pmos 0.5  2 1  VIN D1R D1R
 } [dummy pmos 0.5 2]]
-set replica_nets {SRC D1R VIN}
+# VIN runs between SRC and D1R: coupling from the cascode node back to the mirror gate cost a tenth of the gain at ff_hot
+set replica_nets {SRC VIN D1R}
 
 # input row: sinks, common-gate pair, the tge device against its cref copy, stage 2 mirror
 set input_devices [concat [dummy nmos 0.25 4] {

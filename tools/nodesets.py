@@ -94,7 +94,7 @@ def stair_points():
 
 
 # inner nodes of the drawn cells are named by the extraction, so they get no guess
-DRAWN = ("xldo.xcvar.",)
+DRAWN = ("xldo.xcvar.", "xldo.xcac.xcore.")
 
 
 def guessed(name):
