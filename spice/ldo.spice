@@ -18,6 +18,8 @@ xwvg vg VSS cparasitic c=150f
 xwvgea vg_ea VSS cparasitic c=20f
 xwvout VOUT VSS cparasitic c=300f
 xwvfb VFB VSS cparasitic c=15f
+* cap between the two drawn cells; the wiring inside them comes with their extraction
+xwcap cap VSS cparasitic c=10f
 xwib1 ib_ea VSS cparasitic c=20f
 xwib2 ib_cac VSS cparasitic c=20f
 xwib3 ib_det VSS cparasitic c=20f

@@ -111,3 +111,17 @@ With the deselected plates held at CREF each detector step now moves VOUT by abo
 | ss_cold, 1.62 V | 50 fF or more (23.4) | 50 fF or more (23.4) | 50 fF or more (23.4) | above 36 fF (39.8), the run stopped at 36 fF with no operating point |
 
 At tt the base state is 17 % above the null at light load and on it at 20 mA, where the detector still holds state 0, so one base of about 10 units would serve tt from 0.1 to 20 mA. At ss_cold the null lies at twice the tt value or more at every load while the detector still holds state 0, so the current amplifier's injection needs about twice the C_var there; the null at -54 to -58 dB shows that the cancellation itself still works. The present states and thresholds cannot serve both corners, and what moves the optimum at ss_cold has not been found yet; the detector holds state 0 at both corners from 0.1 to 10 mA. The sweeps at ss_hot and ff_hot and at 1.62 and 1.98 V were not run in this session; the enhancer rows stay open.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench from its schematic at slow MOS, -20 C and 1.5 and 1.62 V (ss_cold_1v5, ss_cold_1v62), fast MOS, 105 C and 1.62 V (ff_hot_1v62), and with the passives against the transistors at 1.8 V and 27 C (ss MOS with bcs, ff MOS with wcs). It was run on the netlists before the drawn `cac_core` (same devices).
+
+| bench | ss_cold_1v5 | ss_cold_1v62 | ff_hot_1v62 | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| `startup`, output error at 0.1 mA (mV) | 4.0 | 3.9 | 13.3 | 7.4 | 7.3 |
+| `ea_transfer`, gate current at 0, +10, +100 mV (uA) | -0.12, 0.79, 4.44 | -0.03, 0.72, 4.79 | -0.06, 0.55, 4.62 | -0.03, 0.75, 5.54 | -0.23, 0.65, 4.64 |
+| `tge`, worst margin (deg) | loop gain below one | 97.0 | 79.0 | 79.9 | 79.8 |
+| `cac_gain` at 100 kHz | no operating point | 48.7 | 49.3 (at 3.9 mA) | no operating point | 49.3 (at 2.4 mA) |
+| `cvar_steps`, smallest step | 1.358 | 1.358 | 1.360 | 1.360 | 1.360 |
+
+The TGE loop of the current amplifier has no gain at slow MOS, -20 C and 1.5 V, so the enhancer stops working there; 1.5 V is inside the input range, though every rejection row is judged from 1.62 V. It is not mended yet and is kept in signoff/pending as a case. The `cac_gain` bench holds the gate at a level chosen per corner of the lock, so at the crossings it finds no operating point (ss_cold_1v5, ss_bcs) or runs at another load (ff_hot_1v62 at 3.9 mA, ff_wcs at 2.4 mA); its figures there say only that the gain stays near 49.
