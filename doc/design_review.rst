@@ -85,7 +85,7 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R14
      - The current amplifier's class-A output puts 886 nA sigma of DC into VG, 25.6 mV sigma at VOUT over the 30 seeds at tt.
      - blocks ``output_error_*``
-     - Open. The AC-coupled cut (Cs of 1.94 pF and a servo that senses OUT and VG on PMOS gates) has no operating point in the whole regulator (doc/failures/cac-cs-servo-first-cut.md); the next cut senses with a tail-biased PMOS pair and a Cs of at least 2 pF.
+     - Open after three recorded attempts. The class-A output with a replica gives the landed figures; the first AC-coupled cut (Cs of 1.94 pF, a servo sensing OUT and VG on PMOS gates) and the second (Cs of 37 x 37 um, a 3.8 nA sense pair, an integrator on 45 x 45 um of MOS capacitance) both had no operating point in the whole regulator (doc/failures/cac-cs-servo-first-cut.md, doc/failures/cac-servo-second-cut.md). A third cut needs a smaller trim range, and the servo's bounds need revisiting in the architecture.
      - rows ``output_error_*`` over 30 samples at every corner; ``make review-r6``
    * - R15
      - Releasing BYP at 20 mA at ss_hot throws VOUT from 1.192 to 1.429 V, because bypass drains CAP and the amplifier recharges C_var through its gain.
@@ -115,8 +115,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R20
      - A balanced current amplifier at 2 uA cannot be both matched and fast.
      - blocks ``enhancer_*``
-     - AC coupling through Cs with a local servo, as R14; open.
-     - row ``cac_gain`` of signoff/cac_core.toml, not yet in place
+     - AC coupling through Cs with a local servo, as R14; open. The class-A cell is drawn and its extraction gives a gain of 47.0 to 48.4 at 100 kHz over the corners.
+     - row ``cac_gain`` of signoff/cac_core.toml, on the extracted cell
    * - R21
      - A sharp dead zone in the auxiliary sink drifts with temperature and acts as a relay.
      - can oscillate after a step
@@ -135,5 +135,5 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
    * - R24
      - Inversion-mode C_var units sit at threshold at ss_cold and 1.62 V.
      - blocks ``enhancer_10ma`` at ss_cold
-     - Accumulation-mode units (doc/failures/cvar-accumulation-units.md). The states are 1.36 to 1.40 apart at every corner, but their values and the detector thresholds are not yet reset from a sweep, and ss_cold still misses.
+     - Accumulation-mode units (doc/failures/cvar-accumulation-units.md). The drawn bank's states are 1.33 apart or more at every corner after extraction. The sweep with the extracted bank puts the null near 22 to 27 fF at tt but at 50 fF or more at ss_cold (doc/design-runs.md, section Drawn bank), so the states and thresholds are not reset yet and the enhancer rows miss at ss_cold.
      - row ``cvar_steps`` of signoff/cvar_bank.toml; ``make cvar-sweep``

@@ -51,7 +51,7 @@ The output error's spread is the current amplifier's class-A output (R14), which
 | `ldo_ea` | xschem | push-pull error amplifier with a cross-coupled common-gate input and class-AB tails, rest currents at VG set by a replica of the output stack, Cc of 3.5 pF into the pull-down cascode, an auxiliary pull-down with an rppd-defined threshold |
 | `ldo_pass` | xschem | 3.6 mm PMOS pass device, rhigh divider, feedforward MIM |
 | `cac` | spice/cac.spice | current amplifier with its loop-break probe |
-| `cac_core` | xschem | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica that cancels the DC, and CREF, a copy of the input level for the C_var bank |
+| `cac_core` | xschem, drawn (layout/cac_core.tcl) | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica that cancels the DC, and CREF, a copy of the input level for the C_var bank |
 | `cvar_bank` | xschem, drawn (layout/cvar_bank.tcl) | C_var: accumulation-mode PMOS units (gate on VIN, well and source-drain on the plate), a base of 12 units and sections of 5, 7 and 9, each section joined to CAP or held at CREF by a `cvar_switch` |
 | `cvar_switch` | xschem | one section's switch: a transmission gate to CAP and one to CREF, driven break-before-make by two cross-coupled NOR gates with two-inverter delays |
 | `region_det` | xschem | V_TRIG replica, three ratioed comparators with hysteresis, gated output drivers |
@@ -75,7 +75,7 @@ Every bench works on the whole regulator except `tge` and `ea_transfer`, which d
 
 ## Layout
 
-`cvar_bank` is drawn in Magic by layout/cvar_bank.tcl from the kit's device generators; `make layout` writes build/layout/cvar_bank.gds (never committed) and `make layout-png` draws doc/cvar_bank_layout.png. The units sit in one row of mirrored half sections (a dummy, the base and sections 1 to 3, then the same in reverse, and a dummy), each half one multi-finger device in its own n-well and guard ring, so that every section's two halves share a centroid; a section of odd count has halves one unit apart. Below them the three section switches are placed as one cell, each a row of devices with their own guard rings under a channel of metal3 tracks, and metal4 straps at the right join the tracks of each net. The cell is 4265 um2, above the 0.006 mm2 that the architecture gives the whole core, because every switch device has a guard ring of its own. `signoff run signoff/cvar_bank.toml` checks it (DRC, LVS, extraction, `cvar_steps` on the extraction and a planted layout fault), and signoff/ldo.toml simulates the regulator with its extraction. `cac_core` is not drawn yet.
+`cvar_bank` is drawn in Magic by layout/cvar_bank.tcl from the kit's device generators; `make layout` writes build/layout/cvar_bank.gds and cac_core.gds (never committed) and `make layout-png` draws doc/cvar_bank_layout.png and doc/cac_core_layout.png. The units sit in one row of mirrored half sections (a dummy, the base and sections 1 to 3, then the same in reverse, and a dummy), each half one multi-finger device in its own n-well and guard ring, so that every section's two halves share a centroid; a section of odd count has halves one unit apart. Below them the three section switches are placed as one cell, each a row of devices with their own guard rings under a channel of metal3 tracks, and metal4 straps at the right join the tracks of each net. `cac_core` is drawn the same way by layout/cac_core.tcl in five device rows, with its matched mirrors split into equal halves placed A B B A between dummies, and its TA capacitor beside the straps. The two cells take 4265 and 8840 um2, twice the 0.006 mm2 that the architecture gives the whole core, because every device has a guard ring of its own and each row runs under a channel of its own. `signoff run signoff/cvar_bank.toml` and `signoff run signoff/cac_core.toml` check them (DRC, LVS, extraction, `cvar_steps` and `cac_gain` on the extraction, and in the bank a planted layout fault), and signoff/ldo.toml simulates the regulator with both extractions.
 
 ## Simulation set-up
 
