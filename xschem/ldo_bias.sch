@@ -4,335 +4,492 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=VIN}
-C {iopin.sym} -300 20 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 40 0 0 {name=p3 lab=EN}
-C {opin.sym} -300 60 0 0 {name=p4 lab=IB_EA}
-C {opin.sym} -300 80 0 0 {name=p5 lab=IB_CAC}
-C {opin.sym} -300 100 0 0 {name=p6 lab=IB_DET}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=inv_p l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 20 30 20 50 {lab=ENB}
-C {lab_pin.sym} 20 50 0 0 {name=l1 sig_type=std_logic lab=ENB}
-N -20 0 -40 0 {lab=EN}
-C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=EN}
-N 20 -30 20 -50 {lab=VIN}
-C {lab_pin.sym} 20 -50 0 0 {name=l3 sig_type=std_logic lab=VIN}
-N 20 0 40 0 {lab=VIN}
-C {lab_pin.sym} 40 0 0 1 {name=l4 sig_type=std_logic lab=VIN}
-T {minimum size, it only drives gates} -40 62 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=inv_n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 280 -30 280 -50 {lab=ENB}
-C {lab_pin.sym} 280 -50 0 0 {name=l5 sig_type=std_logic lab=ENB}
-N 240 0 220 0 {lab=EN}
-C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=EN}
-N 280 30 280 50 {lab=VSS}
-C {lab_pin.sym} 280 50 0 0 {name=l7 sig_type=std_logic lab=VSS}
-N 280 0 300 0 {lab=VSS}
-C {lab_pin.sym} 300 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=mp1 l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 540 30 540 50 {lab=GATEN}
-C {lab_pin.sym} 540 50 0 0 {name=l9 sig_type=std_logic lab=GATEN}
-N 500 0 480 0 {lab=GATEP}
-C {lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=GATEP}
-N 540 -30 540 -50 {lab=VIN}
-C {lab_pin.sym} 540 -50 0 0 {name=l11 sig_type=std_logic lab=VIN}
-N 540 0 560 0 {lab=VIN}
-C {lab_pin.sym} 560 0 0 1 {name=l12 sig_type=std_logic lab=VIN}
-T {8u x 10u keeps the overdrive low for CTY headroom at 1.5 V, long l for line rejection} 480 62 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 0 0 0 {name=mp2 l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 800 30 800 50 {lab=GATEP}
-C {lab_pin.sym} 800 50 0 0 {name=l13 sig_type=std_logic lab=GATEP}
-N 760 0 740 0 {lab=GATEP}
-C {lab_pin.sym} 740 0 0 0 {name=l14 sig_type=std_logic lab=GATEP}
-N 800 -30 800 -50 {lab=VIN}
-C {lab_pin.sym} 800 -50 0 0 {name=l15 sig_type=std_logic lab=VIN}
-N 800 0 820 0 {lab=VIN}
-C {lab_pin.sym} 820 0 0 1 {name=l16 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=mn1 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1060 -30 1060 -50 {lab=GATEN}
-C {lab_pin.sym} 1060 -50 0 0 {name=l17 sig_type=std_logic lab=GATEN}
-N 1020 0 1000 0 {lab=GATEN}
-C {lab_pin.sym} 1000 0 0 0 {name=l18 sig_type=std_logic lab=GATEN}
-N 1060 30 1060 50 {lab=VSS}
-C {lab_pin.sym} 1060 50 0 0 {name=l19 sig_type=std_logic lab=VSS}
-N 1060 0 1080 0 {lab=VSS}
-C {lab_pin.sym} 1080 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {w/l 5 at 0.45 uA sits near weak inversion, l 4u keeps drain-induced shift of the 8x device small} 1000 62 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=mn2 l=4u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1320 -30 1320 -50 {lab=CORED}
-C {lab_pin.sym} 1320 -50 0 0 {name=l21 sig_type=std_logic lab=CORED}
-N 1280 0 1260 0 {lab=GATEN}
-C {lab_pin.sym} 1260 0 0 0 {name=l22 sig_type=std_logic lab=GATEN}
-N 1320 30 1320 50 {lab=RTOP}
-C {lab_pin.sym} 1320 50 0 0 {name=l23 sig_type=std_logic lab=RTOP}
-N 1320 0 1340 0 {lab=VSS}
-C {lab_pin.sym} 1340 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=mn2_c l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 170 20 150 {lab=GATEP}
-C {lab_pin.sym} 20 150 0 0 {name=l25 sig_type=std_logic lab=GATEP}
-N -20 200 -40 200 {lab=CASN}
-C {lab_pin.sym} -40 200 0 0 {name=l26 sig_type=std_logic lab=CASN}
-N 20 230 20 250 {lab=CORED}
-C {lab_pin.sym} 20 250 0 0 {name=l27 sig_type=std_logic lab=CORED}
-N 20 200 40 200 {lab=VSS}
-C {lab_pin.sym} 40 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {4u x 1u adds little capacitance of its own} -40 262 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 200 0 0 {name=r1 w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=6 m=1}
-N 260 170 260 150 {lab=RTOP}
-C {lab_pin.sym} 260 150 0 0 {name=l29 sig_type=std_logic lab=RTOP}
-N 260 230 260 250 {lab=VSS}
-C {lab_pin.sym} 260 250 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {keep one instance per resistor, because newton often fails on a long chain of separate rppd instances} 220 262 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 0 {name=su_p1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 540 230 540 250 {lab=SU1}
-C {lab_pin.sym} 540 250 0 0 {name=l31 sig_type=std_logic lab=SU1}
-N 500 200 480 200 {lab=ENB}
-C {lab_pin.sym} 480 200 0 0 {name=l32 sig_type=std_logic lab=ENB}
-N 540 170 540 150 {lab=VIN}
-C {lab_pin.sym} 540 150 0 0 {name=l33 sig_type=std_logic lab=VIN}
-N 540 200 560 200 {lab=VIN}
-C {lab_pin.sym} 560 200 0 1 {name=l34 sig_type=std_logic lab=VIN}
-T {three 0.3u x 10u in series hold the idle pull-up near 0.1 uA} 480 262 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 200 0 0 {name=su_p2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 800 230 800 250 {lab=SU2}
-C {lab_pin.sym} 800 250 0 0 {name=l35 sig_type=std_logic lab=SU2}
-N 760 200 740 200 {lab=ENB}
-C {lab_pin.sym} 740 200 0 0 {name=l36 sig_type=std_logic lab=ENB}
-N 800 170 800 150 {lab=SU1}
-C {lab_pin.sym} 800 150 0 0 {name=l37 sig_type=std_logic lab=SU1}
-N 800 200 820 200 {lab=VIN}
-C {lab_pin.sym} 820 200 0 1 {name=l38 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=su_p3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1060 230 1060 250 {lab=SU}
-C {lab_pin.sym} 1060 250 0 0 {name=l39 sig_type=std_logic lab=SU}
-N 1020 200 1000 200 {lab=ENB}
-C {lab_pin.sym} 1000 200 0 0 {name=l40 sig_type=std_logic lab=ENB}
-N 1060 170 1060 150 {lab=SU2}
-C {lab_pin.sym} 1060 150 0 0 {name=l41 sig_type=std_logic lab=SU2}
-N 1060 200 1080 200 {lab=VIN}
-C {lab_pin.sym} 1080 200 0 1 {name=l42 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=su_sense l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1320 170 1320 150 {lab=SU}
-C {lab_pin.sym} 1320 150 0 0 {name=l43 sig_type=std_logic lab=SU}
-N 1280 200 1260 200 {lab=GATEN}
-C {lab_pin.sym} 1260 200 0 0 {name=l44 sig_type=std_logic lab=GATEN}
-N 1320 230 1320 250 {lab=VSS}
-C {lab_pin.sym} 1320 250 0 0 {name=l45 sig_type=std_logic lab=VSS}
-N 1320 200 1340 200 {lab=VSS}
-C {lab_pin.sym} 1340 200 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {20u x 1u sense holds SU low once the core runs, at ff and 105 C too} 1260 262 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=su_kick l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 370 20 350 {lab=GATEP}
-C {lab_pin.sym} 20 350 0 0 {name=l47 sig_type=std_logic lab=GATEP}
-N -20 400 -40 400 {lab=SU}
-C {lab_pin.sym} -40 400 0 0 {name=l48 sig_type=std_logic lab=SU}
-N 20 430 20 450 {lab=VSS}
-C {lab_pin.sym} 20 450 0 0 {name=l49 sig_type=std_logic lab=VSS}
-N 20 400 40 400 {lab=VSS}
-C {lab_pin.sym} 40 400 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {minimum size, it only has to pull GATEP a threshold below VIN} -40 462 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=mp_y l=10u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 280 430 280 450 {lab=CTY}
-C {lab_pin.sym} 280 450 0 0 {name=l51 sig_type=std_logic lab=CTY}
-N 240 400 220 400 {lab=GATEP}
-C {lab_pin.sym} 220 400 0 0 {name=l52 sig_type=std_logic lab=GATEP}
-N 280 370 280 350 {lab=VIN}
-C {lab_pin.sym} 280 350 0 0 {name=l53 sig_type=std_logic lab=VIN}
-N 280 400 300 400 {lab=VIN}
-C {lab_pin.sym} 300 400 0 1 {name=l54 sig_type=std_logic lab=VIN}
-T {one fifth of the core current into the reference device} 220 462 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 400 0 0 {name=ma l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 370 540 350 {lab=CTY}
-C {lab_pin.sym} 540 350 0 0 {name=l55 sig_type=std_logic lab=CTY}
-N 500 400 480 400 {lab=CTX}
-C {lab_pin.sym} 480 400 0 0 {name=l56 sig_type=std_logic lab=CTX}
-N 540 430 540 450 {lab=VSS}
-C {lab_pin.sym} 540 450 0 0 {name=l57 sig_type=std_logic lab=VSS}
-N 540 400 560 400 {lab=VSS}
-C {lab_pin.sym} 560 400 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {w/l 20 at 0.09 uA puts the gate-source voltage deep in weak inversion for a steep negative slope} 480 462 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 400 0 0 {name=mb l=1u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 800 370 800 350 {lab=CTZ}
-C {lab_pin.sym} 800 350 0 0 {name=l59 sig_type=std_logic lab=CTZ}
-N 760 400 740 400 {lab=CTY}
-C {lab_pin.sym} 740 400 0 0 {name=l60 sig_type=std_logic lab=CTY}
-N 800 430 800 450 {lab=CTX}
-C {lab_pin.sym} 800 450 0 0 {name=l61 sig_type=std_logic lab=CTX}
-N 800 400 820 400 {lab=VSS}
-C {lab_pin.sym} 820 400 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {w/l 24 keeps CTY low enough for 1.5 V, no wider to keep CTZ light} 740 462 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1040 400 0 0 {name=r2 w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=24 m=1}
-N 1040 370 1040 350 {lab=CTX}
-C {lab_pin.sym} 1040 350 0 0 {name=l63 sig_type=std_logic lab=CTX}
-N 1040 430 1040 450 {lab=VSS}
-C {lab_pin.sym} 1040 450 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {470 kohm in 25 bars of 0.5u x 36u, 1 uA at 0.46 V and 27 C} 1000 462 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 400 0 0 {name=mp_z l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1320 430 1320 450 {lab=CTZ}
-C {lab_pin.sym} 1320 450 0 0 {name=l65 sig_type=std_logic lab=CTZ}
-N 1280 400 1260 400 {lab=CTZ}
-C {lab_pin.sym} 1260 400 0 0 {name=l66 sig_type=std_logic lab=CTZ}
-N 1320 370 1320 350 {lab=VIN}
-C {lab_pin.sym} 1320 350 0 0 {name=l67 sig_type=std_logic lab=VIN}
-N 1320 400 1340 400 {lab=VIN}
-C {lab_pin.sym} 1340 400 0 1 {name=l68 sig_type=std_logic lab=VIN}
-T {24u x 2u leaves the follower headroom at 1.5 V, ss and -20 C} 1260 462 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=mp_sum_ptat l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 20 630 20 650 {lab=SUMN}
-C {lab_pin.sym} 20 650 0 0 {name=l69 sig_type=std_logic lab=SUMN}
-N -20 600 -40 600 {lab=GATEP}
-C {lab_pin.sym} -40 600 0 0 {name=l70 sig_type=std_logic lab=GATEP}
-N 20 570 20 550 {lab=VIN}
-C {lab_pin.sym} 20 550 0 0 {name=l71 sig_type=std_logic lab=VIN}
-N 20 600 40 600 {lab=VIN}
-C {lab_pin.sym} 40 600 0 1 {name=l72 sig_type=std_logic lab=VIN}
-T {half the core current plus a quarter of the threshold-referenced current, the mix that flattens -20 to 105 C} -40 662 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 600 0 0 {name=mp_sum_ctat l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 280 630 280 650 {lab=SUMN}
-C {lab_pin.sym} 280 650 0 0 {name=l73 sig_type=std_logic lab=SUMN}
-N 240 600 220 600 {lab=CTZ}
-C {lab_pin.sym} 220 600 0 0 {name=l74 sig_type=std_logic lab=CTZ}
-N 280 570 280 550 {lab=VIN}
-C {lab_pin.sym} 280 550 0 0 {name=l75 sig_type=std_logic lab=VIN}
-N 280 600 300 600 {lab=VIN}
-C {lab_pin.sym} 300 600 0 1 {name=l76 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=mn_sum l=4u w=19.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 570 540 550 {lab=SUMN}
-C {lab_pin.sym} 540 550 0 0 {name=l77 sig_type=std_logic lab=SUMN}
-N 500 600 480 600 {lab=SUMN}
-C {lab_pin.sym} 480 600 0 0 {name=l78 sig_type=std_logic lab=SUMN}
-N 540 630 540 650 {lab=VSS}
-C {lab_pin.sym} 540 650 0 0 {name=l79 sig_type=std_logic lab=VSS}
-N 540 600 560 600 {lab=VSS}
-C {lab_pin.sym} 560 600 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {19.4u against the 40u outputs centres them on 1 uA over the corners, l 4u as the outputs} 480 662 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 600 0 0 {name=mp3 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 800 630 800 650 {lab=CASN}
-C {lab_pin.sym} 800 650 0 0 {name=l81 sig_type=std_logic lab=CASN}
-N 760 600 740 600 {lab=GATEP}
-C {lab_pin.sym} 740 600 0 0 {name=l82 sig_type=std_logic lab=GATEP}
-N 800 570 800 550 {lab=VIN}
-C {lab_pin.sym} 800 550 0 0 {name=l83 sig_type=std_logic lab=VIN}
-N 800 600 820 600 {lab=VIN}
-C {lab_pin.sym} 820 600 0 1 {name=l84 sig_type=std_logic lab=VIN}
-T {half the core current} 740 662 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 600 0 0 {name=mn_cb l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1060 570 1060 550 {lab=CASN}
-C {lab_pin.sym} 1060 550 0 0 {name=l85 sig_type=std_logic lab=CASN}
-N 1020 600 1000 600 {lab=CASN}
-C {lab_pin.sym} 1000 600 0 0 {name=l86 sig_type=std_logic lab=CASN}
-N 1060 630 1060 650 {lab=VSS}
-C {lab_pin.sym} 1060 650 0 0 {name=l87 sig_type=std_logic lab=VSS}
-N 1060 600 1080 600 {lab=VSS}
-C {lab_pin.sym} 1080 600 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {0.3u x 10u sits about 0.25 V above the cascode gate-source voltage} 1000 662 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=mo_ea l=4u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1320 570 1320 550 {lab=OUT_EA}
-C {lab_pin.sym} 1320 550 0 0 {name=l89 sig_type=std_logic lab=OUT_EA}
-N 1280 600 1260 600 {lab=SUMN}
-C {lab_pin.sym} 1260 600 0 0 {name=l90 sig_type=std_logic lab=SUMN}
-N 1320 630 1320 650 {lab=VSS}
-C {lab_pin.sym} 1320 650 0 0 {name=l91 sig_type=std_logic lab=VSS}
-N 1320 600 1340 600 {lab=VSS}
-C {lab_pin.sym} 1340 600 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {40u x 4u mirrors twice the summing current, the 4u x 1u cascode stays saturated with IB at 0.6 V} 1260 662 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=mc_ea l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 770 20 750 {lab=IB_EA}
-C {lab_pin.sym} 20 750 0 0 {name=l93 sig_type=std_logic lab=IB_EA}
-N -20 800 -40 800 {lab=CASN}
-C {lab_pin.sym} -40 800 0 0 {name=l94 sig_type=std_logic lab=CASN}
-N 20 830 20 850 {lab=OUT_EA}
-C {lab_pin.sym} 20 850 0 0 {name=l95 sig_type=std_logic lab=OUT_EA}
-N 20 800 40 800 {lab=VSS}
-C {lab_pin.sym} 40 800 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=mo_cac l=4u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 280 770 280 750 {lab=OUT_CAC}
-C {lab_pin.sym} 280 750 0 0 {name=l97 sig_type=std_logic lab=OUT_CAC}
-N 240 800 220 800 {lab=SUMN}
-C {lab_pin.sym} 220 800 0 0 {name=l98 sig_type=std_logic lab=SUMN}
-N 280 830 280 850 {lab=VSS}
-C {lab_pin.sym} 280 850 0 0 {name=l99 sig_type=std_logic lab=VSS}
-N 280 800 300 800 {lab=VSS}
-C {lab_pin.sym} 300 800 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 800 0 0 {name=mc_cac l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 770 540 750 {lab=IB_CAC}
-C {lab_pin.sym} 540 750 0 0 {name=l101 sig_type=std_logic lab=IB_CAC}
-N 500 800 480 800 {lab=CASN}
-C {lab_pin.sym} 480 800 0 0 {name=l102 sig_type=std_logic lab=CASN}
-N 540 830 540 850 {lab=OUT_CAC}
-C {lab_pin.sym} 540 850 0 0 {name=l103 sig_type=std_logic lab=OUT_CAC}
-N 540 800 560 800 {lab=VSS}
-C {lab_pin.sym} 560 800 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 800 0 0 {name=mo_det l=4u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 800 770 800 750 {lab=OUT_DET}
-C {lab_pin.sym} 800 750 0 0 {name=l105 sig_type=std_logic lab=OUT_DET}
-N 760 800 740 800 {lab=SUMN}
-C {lab_pin.sym} 740 800 0 0 {name=l106 sig_type=std_logic lab=SUMN}
-N 800 830 800 850 {lab=VSS}
-C {lab_pin.sym} 800 850 0 0 {name=l107 sig_type=std_logic lab=VSS}
-N 800 800 820 800 {lab=VSS}
-C {lab_pin.sym} 820 800 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 800 0 0 {name=mc_det l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1060 770 1060 750 {lab=IB_DET}
-C {lab_pin.sym} 1060 750 0 0 {name=l109 sig_type=std_logic lab=IB_DET}
-N 1020 800 1000 800 {lab=CASN}
-C {lab_pin.sym} 1000 800 0 0 {name=l110 sig_type=std_logic lab=CASN}
-N 1060 830 1060 850 {lab=OUT_DET}
-C {lab_pin.sym} 1060 850 0 0 {name=l111 sig_type=std_logic lab=OUT_DET}
-N 1060 800 1080 800 {lab=VSS}
-C {lab_pin.sym} 1080 800 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 800 0 0 {name=off_p l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1320 830 1320 850 {lab=GATEP}
-C {lab_pin.sym} 1320 850 0 0 {name=l113 sig_type=std_logic lab=GATEP}
-N 1280 800 1260 800 {lab=EN}
-C {lab_pin.sym} 1260 800 0 0 {name=l114 sig_type=std_logic lab=EN}
-N 1320 770 1320 750 {lab=VIN}
-C {lab_pin.sym} 1320 750 0 0 {name=l115 sig_type=std_logic lab=VIN}
-N 1320 800 1340 800 {lab=VIN}
-C {lab_pin.sym} 1340 800 0 1 {name=l116 sig_type=std_logic lab=VIN}
-T {minimum size, static switches} 1260 862 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=off_n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 970 20 950 {lab=GATEN}
-C {lab_pin.sym} 20 950 0 0 {name=l117 sig_type=std_logic lab=GATEN}
-N -20 1000 -40 1000 {lab=ENB}
-C {lab_pin.sym} -40 1000 0 0 {name=l118 sig_type=std_logic lab=ENB}
-N 20 1030 20 1050 {lab=VSS}
-C {lab_pin.sym} 20 1050 0 0 {name=l119 sig_type=std_logic lab=VSS}
-N 20 1000 40 1000 {lab=VSS}
-C {lab_pin.sym} 40 1000 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1000 0 0 {name=off_c l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 280 970 280 950 {lab=CASN}
-C {lab_pin.sym} 280 950 0 0 {name=l121 sig_type=std_logic lab=CASN}
-N 240 1000 220 1000 {lab=ENB}
-C {lab_pin.sym} 220 1000 0 0 {name=l122 sig_type=std_logic lab=ENB}
-N 280 1030 280 1050 {lab=VSS}
-C {lab_pin.sym} 280 1050 0 0 {name=l123 sig_type=std_logic lab=VSS}
-N 280 1000 300 1000 {lab=VSS}
-C {lab_pin.sym} 300 1000 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1000 0 0 {name=off_s l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 970 540 950 {lab=SU}
-C {lab_pin.sym} 540 950 0 0 {name=l125 sig_type=std_logic lab=SU}
-N 500 1000 480 1000 {lab=ENB}
-C {lab_pin.sym} 480 1000 0 0 {name=l126 sig_type=std_logic lab=ENB}
-N 540 1030 540 1050 {lab=VSS}
-C {lab_pin.sym} 540 1050 0 0 {name=l127 sig_type=std_logic lab=VSS}
-N 540 1000 560 1000 {lab=VSS}
-C {lab_pin.sym} 560 1000 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 1000 0 0 {name=off_y l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 800 970 800 950 {lab=CTY}
-C {lab_pin.sym} 800 950 0 0 {name=l129 sig_type=std_logic lab=CTY}
-N 760 1000 740 1000 {lab=ENB}
-C {lab_pin.sym} 740 1000 0 0 {name=l130 sig_type=std_logic lab=ENB}
-N 800 1030 800 1050 {lab=VSS}
-C {lab_pin.sym} 800 1050 0 0 {name=l131 sig_type=std_logic lab=VSS}
-N 800 1000 820 1000 {lab=VSS}
-C {lab_pin.sym} 820 1000 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1000 0 0 {name=off_sum l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1060 970 1060 950 {lab=SUMN}
-C {lab_pin.sym} 1060 950 0 0 {name=l133 sig_type=std_logic lab=SUMN}
-N 1020 1000 1000 1000 {lab=ENB}
-C {lab_pin.sym} 1000 1000 0 0 {name=l134 sig_type=std_logic lab=ENB}
-N 1060 1030 1060 1050 {lab=VSS}
-C {lab_pin.sym} 1060 1050 0 0 {name=l135 sig_type=std_logic lab=VSS}
-N 1060 1000 1080 1000 {lab=VSS}
-C {lab_pin.sym} 1080 1000 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {iopin.sym} -240 0 0 1 {name=p1 lab=VIN}
+C {iopin.sym} -240 900 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -240 400 0 0 {name=p3 lab=EN}
+T {EN inverters} -40 -90 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 200 0 0 {name=inv_p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input inverter} 88 234 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 600 0 0 {name=inv_n l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds ENB low} 88 634 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 200 0 0 {name=buf_p l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {drives PMOS switches} 288 234 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 600 0 0 {name=buf_n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gates only} 288 634 0 0 0.17 0.17 {}
+C {lab_pin.sym} 340 400 0 1 {name=l1 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 130 470 0 1 {name=l2 sig_type=std_logic lab=ENB}
+T {start-up} 480 -90 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 200 0 0 {name=su_up l=30u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long, 0.1 uA pull-up} 568 234 0 0 0.17 0.17 {}
+C {lab_pin.sym} 520 200 0 0 {name=l3 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 620 0 0 {name=su_sense l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds SU low, ff 105 C} 568 654 0 0 0.17 0.17 {}
+C {lab_pin.sym} 520 620 0 0 {name=l4 sig_type=std_logic lab=GATEN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 620 0 0 {name=off_s l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {static switch} 768 654 0 0 0.17 0.17 {}
+C {lab_pin.sym} 720 620 0 0 {name=l5 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 400 0 0 {name=su_kick l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak kick, small overshoot} 868 434 0 0 0.17 0.17 {}
+T {PTAT core} 1140 -90 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 100 0 1 {name=mp2 l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {matched pair, low overdrive} 1050 134 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 100 0 0 {name=mp1 l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {} 1388 134 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 1 {name=mn2_c l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 400 0 0 {name=l6 sig_type=std_logic lab=VSS}
+T {cascode, line rejection} 1050 434 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 560 0 1 {name=mn2 l=4u w=160u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 560 0 0 {name=l7 sig_type=std_logic lab=VSS}
+T {eight units, ptat ratio} 1050 594 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 560 0 0 {name=mn1 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {unit, weak inversion} 1388 594 0 0 0.17 0.17 {}
+C {sg13g2_pr/rppd.sym} 1180 720 0 0 {name=r1 w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=6 m=1}
+T {131 kohm, 0.45 uA} 1050 754 0 0 0.17 0.17 {}
+C {lab_pin.sym} 1220 400 0 1 {name=l8 sig_type=std_logic lab=CASN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 220 0 0 {name=off_p l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {static switch} 1008 254 0 0 0.17 0.17 {}
+C {lab_pin.sym} 960 220 0 0 {name=l9 sig_type=std_logic lab=ENI}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 510 0 0 {name=off_d l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {static switch} 988 544 0 0 0.17 0.17 {}
+C {lab_pin.sym} 940 510 0 0 {name=l10 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 400 0 0 {name=off_n l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {static switch} 1548 434 0 0 0.17 0.17 {}
+C {lab_pin.sym} 1500 400 0 0 {name=l11 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1620 300 0 1 {name=l12 sig_type=std_logic lab=GATEN}
+T {CTAT branch} 1820 -90 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 100 0 0 {name=mp_y l=10u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one fifth of core} 1888 134 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2180 100 0 1 {name=mp_z l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {follower room, ss cold} 2030 134 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 400 0 0 {name=mb l=1u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2240 400 0 1 {name=l13 sig_type=std_logic lab=VSS}
+T {CTY low for 1.5 V} 2168 434 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 620 0 0 {name=ma l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {deep weak inversion} 1888 654 0 0 0.17 0.17 {}
+C {sg13g2_pr/rppd.sym} 2160 720 0 0 {name=r2 w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=24 m=1}
+T {470 kohm, 1 uA} 2030 754 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 480 0 0 {name=off_y l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {static switch} 1688 514 0 0 0.17 0.17 {}
+C {lab_pin.sym} 1640 480 0 0 {name=l14 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2320 260 0 0 {name=off_z l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {static switch} 2348 294 0 0 0.17 0.17 {}
+C {lab_pin.sym} 2300 260 0 0 {name=l15 sig_type=std_logic lab=ENI}
+T {PTAT and CTAT sum, cascode bias} 2540 -90 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 100 0 0 {name=mp_sum_ptat l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half the core current} 2608 134 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2780 100 0 0 {name=mp_sum_ctat l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ctat share, flat -20 to 105 C} 2808 134 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2680 620 0 0 {name=mn_sum l=4u w=19.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {centres outputs on 1 uA} 2708 654 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2860 460 0 0 {name=off_sum l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {static switch} 2888 494 0 0 0.17 0.17 {}
+C {lab_pin.sym} 2840 460 0 0 {name=l16 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3060 100 0 0 {name=mp3 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half the core current} 3088 134 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3060 620 0 0 {name=mn_cb l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gate 0.25 V above cascode} 3088 654 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3220 460 0 0 {name=off_c l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {static switch} 3248 494 0 0 0.17 0.17 {}
+C {lab_pin.sym} 3200 460 0 0 {name=l17 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 3140 200 0 1 {name=l18 sig_type=std_logic lab=CASN}
+T {reference outputs, 1 uA sinks} 3420 -90 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3460 420 0 0 {name=mc_ea l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3560 420 0 1 {name=l19 sig_type=std_logic lab=VSS}
+T {cascode, room at 0.6 V} 3488 454 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3460 600 0 0 {name=mo_ea l=4u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror of the sum, 1 uA} 3488 634 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3660 600 0 0 {name=off_ea l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {static switch} 3688 634 0 0 0.17 0.17 {}
+C {lab_pin.sym} 3640 600 0 0 {name=l20 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3660 230 0 0 {name=off_iea l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {static switch} 3688 264 0 0 0.17 0.17 {}
+C {lab_pin.sym} 3640 230 0 0 {name=l21 sig_type=std_logic lab=ENI}
+C {opin.sym} 3480 150 3 0 {name=p4 lab=IB_EA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 420 0 0 {name=mc_cac l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3940 420 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {} 3868 454 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 600 0 0 {name=mo_cac l=4u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {} 3868 634 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4040 600 0 0 {name=off_cac l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {} 4068 634 0 0 0.17 0.17 {}
+C {lab_pin.sym} 4020 600 0 0 {name=l23 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4040 230 0 0 {name=off_icac l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {} 4068 264 0 0 0.17 0.17 {}
+C {lab_pin.sym} 4020 230 0 0 {name=l24 sig_type=std_logic lab=ENI}
+C {opin.sym} 3860 150 3 0 {name=p5 lab=IB_CAC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4220 420 0 0 {name=mc_det l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4320 420 0 1 {name=l25 sig_type=std_logic lab=VSS}
+T {} 4248 454 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4220 600 0 0 {name=mo_det l=4u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {} 4248 634 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4420 600 0 0 {name=off_det l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {} 4448 634 0 0 0.17 0.17 {}
+C {lab_pin.sym} 4400 600 0 0 {name=l26 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4420 230 0 0 {name=off_idet l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {} 4448 264 0 0 0.17 0.17 {}
+C {lab_pin.sym} 4400 230 0 0 {name=l27 sig_type=std_logic lab=ENI}
+C {opin.sym} 4240 150 3 0 {name=p6 lab=IB_DET}
+C {lab_wire.sym} 80 300 0 0 {name=w1 sig_type=std_logic lab=ENB}
+C {lab_wire.sym} 280 300 0 0 {name=w2 sig_type=std_logic lab=ENI}
+C {lab_wire.sym} 560 300 0 0 {name=w3 sig_type=std_logic lab=SU}
+C {lab_wire.sym} 1180 200 0 0 {name=w4 sig_type=std_logic lab=GATEP}
+C {lab_wire.sym} 1380 200 0 0 {name=w5 sig_type=std_logic lab=GATEN}
+C {lab_wire.sym} 1180 470 0 0 {name=w6 sig_type=std_logic lab=CORED}
+C {lab_wire.sym} 1180 640 0 0 {name=w7 sig_type=std_logic lab=RTOP}
+C {lab_wire.sym} 1880 250 0 0 {name=w8 sig_type=std_logic lab=CTY}
+C {lab_wire.sym} 2160 620 0 0 {name=w9 sig_type=std_logic lab=CTX}
+C {lab_wire.sym} 2160 250 0 0 {name=w10 sig_type=std_logic lab=CTZ}
+C {lab_wire.sym} 2700 300 0 0 {name=w11 sig_type=std_logic lab=SUMN}
+C {lab_wire.sym} 3080 250 0 0 {name=w12 sig_type=std_logic lab=CASN}
+C {lab_wire.sym} 3480 480 0 0 {name=w13 sig_type=std_logic lab=OUT_EA}
+C {lab_wire.sym} 3860 480 0 0 {name=w14 sig_type=std_logic lab=OUT_CAC}
+C {lab_wire.sym} 4240 480 0 0 {name=w15 sig_type=std_logic lab=OUT_DET}
+N -240 0 80 0 {}
+N -240 400 0 400 {}
+N -240 900 80 900 {}
+N 0 200 0 400 {}
+N 0 200 40 200 {}
+N 0 400 0 600 {}
+N 0 600 40 600 {}
+N 80 0 80 170 {}
+N 80 0 280 0 {}
+N 80 170 100 170 {}
+N 80 200 100 200 {}
+N 80 230 80 300 {}
+N 80 300 80 400 {}
+N 80 400 80 470 {}
+N 80 400 200 400 {}
+N 80 470 80 570 {}
+N 80 470 130 470 {}
+N 80 600 100 600 {}
+N 80 630 80 900 {}
+N 80 630 100 630 {}
+N 80 900 280 900 {}
+N 100 170 100 200 {}
+N 100 600 100 630 {}
+N 200 200 200 400 {}
+N 200 200 240 200 {}
+N 200 400 200 600 {}
+N 200 600 240 600 {}
+N 280 0 280 170 {}
+N 280 0 560 0 {}
+N 280 170 300 170 {}
+N 280 200 300 200 {}
+N 280 230 280 300 {}
+N 280 300 280 400 {}
+N 280 400 280 570 {}
+N 280 400 340 400 {}
+N 280 600 300 600 {}
+N 280 630 280 900 {}
+N 280 630 300 630 {}
+N 280 900 560 900 {}
+N 300 170 300 200 {}
+N 300 600 300 630 {}
+N 560 0 560 170 {}
+N 560 0 1000 0 {}
+N 560 170 580 170 {}
+N 560 200 580 200 {}
+N 560 230 560 300 {}
+N 560 300 560 400 {}
+N 560 400 560 540 {}
+N 560 400 820 400 {}
+N 560 540 560 590 {}
+N 560 540 760 540 {}
+N 560 620 580 620 {}
+N 560 650 560 900 {}
+N 560 650 580 650 {}
+N 560 900 760 900 {}
+N 580 170 580 200 {}
+N 580 620 580 650 {}
+N 760 540 760 590 {}
+N 760 620 780 620 {}
+N 760 650 760 900 {}
+N 760 650 780 650 {}
+N 760 900 860 900 {}
+N 780 620 780 650 {}
+N 860 330 860 370 {}
+N 860 330 1180 330 {}
+N 860 400 880 400 {}
+N 860 430 860 900 {}
+N 860 430 880 430 {}
+N 860 900 980 900 {}
+N 880 400 880 430 {}
+N 980 480 1180 480 {}
+N 980 510 1000 510 {}
+N 980 540 980 900 {}
+N 980 540 1000 540 {}
+N 980 900 1180 900 {}
+N 1000 0 1000 190 {}
+N 1000 0 1180 0 {}
+N 1000 190 1020 190 {}
+N 1000 220 1020 220 {}
+N 1000 250 1000 280 {}
+N 1000 280 1180 280 {}
+N 1000 510 1000 540 {}
+N 1020 190 1020 220 {}
+N 1100 400 1180 400 {}
+N 1100 560 1180 560 {}
+N 1160 70 1160 100 {}
+N 1160 70 1180 70 {}
+N 1160 100 1180 100 {}
+N 1180 0 1180 70 {}
+N 1180 0 1380 0 {}
+N 1180 130 1180 160 {}
+N 1180 160 1180 200 {}
+N 1180 160 1280 160 {}
+N 1180 200 1180 280 {}
+N 1180 280 1180 330 {}
+N 1180 330 1180 370 {}
+N 1180 430 1180 470 {}
+N 1180 470 1180 480 {}
+N 1180 480 1180 530 {}
+N 1180 590 1180 640 {}
+N 1180 640 1180 690 {}
+N 1180 750 1180 900 {}
+N 1180 900 1380 900 {}
+N 1220 100 1280 100 {}
+N 1220 560 1300 560 {}
+N 1280 30 1280 100 {}
+N 1280 30 1820 30 {}
+N 1280 100 1280 160 {}
+N 1280 100 1340 100 {}
+N 1300 480 1300 560 {}
+N 1300 480 1380 480 {}
+N 1300 560 1340 560 {}
+N 1380 0 1380 70 {}
+N 1380 0 1880 0 {}
+N 1380 70 1400 70 {}
+N 1380 100 1400 100 {}
+N 1380 130 1380 200 {}
+N 1380 200 1380 300 {}
+N 1380 300 1380 340 {}
+N 1380 300 1620 300 {}
+N 1380 340 1380 480 {}
+N 1380 340 1540 340 {}
+N 1380 480 1380 530 {}
+N 1380 560 1400 560 {}
+N 1380 590 1380 900 {}
+N 1380 590 1400 590 {}
+N 1380 900 1540 900 {}
+N 1400 70 1400 100 {}
+N 1400 560 1400 590 {}
+N 1540 340 1540 370 {}
+N 1540 400 1560 400 {}
+N 1540 430 1540 900 {}
+N 1540 430 1560 430 {}
+N 1540 900 1680 900 {}
+N 1560 400 1560 430 {}
+N 1680 450 1880 450 {}
+N 1680 480 1700 480 {}
+N 1680 510 1680 900 {}
+N 1680 510 1700 510 {}
+N 1680 900 1880 900 {}
+N 1700 480 1700 510 {}
+N 1800 560 1800 620 {}
+N 1800 560 2160 560 {}
+N 1800 620 1840 620 {}
+N 1820 30 1820 100 {}
+N 1820 30 2540 30 {}
+N 1820 100 1840 100 {}
+N 1880 0 1880 70 {}
+N 1880 0 2160 0 {}
+N 1880 70 1900 70 {}
+N 1880 100 1900 100 {}
+N 1880 130 1880 250 {}
+N 1880 250 1880 400 {}
+N 1880 400 1880 450 {}
+N 1880 400 2120 400 {}
+N 1880 450 1880 590 {}
+N 1880 620 1900 620 {}
+N 1880 650 1880 900 {}
+N 1880 650 1900 650 {}
+N 1880 900 2160 900 {}
+N 1900 70 1900 100 {}
+N 1900 620 1900 650 {}
+N 2140 70 2140 100 {}
+N 2140 70 2160 70 {}
+N 2140 100 2160 100 {}
+N 2160 0 2160 70 {}
+N 2160 0 2340 0 {}
+N 2160 130 2160 160 {}
+N 2160 160 2160 250 {}
+N 2160 160 2240 160 {}
+N 2160 250 2160 320 {}
+N 2160 320 2160 370 {}
+N 2160 320 2340 320 {}
+N 2160 400 2240 400 {}
+N 2160 430 2160 560 {}
+N 2160 560 2160 620 {}
+N 2160 620 2160 690 {}
+N 2160 750 2160 900 {}
+N 2160 900 2700 900 {}
+N 2200 100 2240 100 {}
+N 2240 100 2240 160 {}
+N 2240 160 2720 160 {}
+N 2340 0 2340 230 {}
+N 2340 0 2600 0 {}
+N 2340 230 2360 230 {}
+N 2340 260 2360 260 {}
+N 2340 290 2340 320 {}
+N 2360 230 2360 260 {}
+N 2540 30 2540 100 {}
+N 2540 30 3020 30 {}
+N 2540 100 2560 100 {}
+N 2600 0 2600 70 {}
+N 2600 0 2800 0 {}
+N 2600 70 2620 70 {}
+N 2600 100 2620 100 {}
+N 2600 130 2600 250 {}
+N 2600 250 2700 250 {}
+N 2620 70 2620 100 {}
+N 2620 540 2620 620 {}
+N 2620 540 2700 540 {}
+N 2620 620 2620 700 {}
+N 2620 620 2660 620 {}
+N 2620 700 3420 700 {}
+N 2700 250 2700 300 {}
+N 2700 250 2800 250 {}
+N 2700 300 2700 400 {}
+N 2700 400 2700 540 {}
+N 2700 400 2880 400 {}
+N 2700 540 2700 590 {}
+N 2700 620 2720 620 {}
+N 2700 650 2700 900 {}
+N 2700 650 2720 650 {}
+N 2700 900 2880 900 {}
+N 2720 100 2720 160 {}
+N 2720 100 2760 100 {}
+N 2720 620 2720 650 {}
+N 2800 0 2800 70 {}
+N 2800 0 3080 0 {}
+N 2800 70 2820 70 {}
+N 2800 100 2820 100 {}
+N 2800 130 2800 250 {}
+N 2820 70 2820 100 {}
+N 2880 400 2880 430 {}
+N 2880 460 2900 460 {}
+N 2880 490 2880 900 {}
+N 2880 490 2900 490 {}
+N 2880 900 3080 900 {}
+N 2900 460 2900 490 {}
+N 3000 540 3000 620 {}
+N 3000 540 3080 540 {}
+N 3000 620 3040 620 {}
+N 3020 30 3020 100 {}
+N 3020 100 3040 100 {}
+N 3080 0 3080 70 {}
+N 3080 0 3680 0 {}
+N 3080 70 3100 70 {}
+N 3080 100 3100 100 {}
+N 3080 130 3080 200 {}
+N 3080 200 3080 250 {}
+N 3080 200 3140 200 {}
+N 3080 250 3080 340 {}
+N 3080 340 3080 400 {}
+N 3080 340 3420 340 {}
+N 3080 400 3080 540 {}
+N 3080 400 3240 400 {}
+N 3080 540 3080 590 {}
+N 3080 620 3100 620 {}
+N 3080 650 3080 900 {}
+N 3080 650 3100 650 {}
+N 3080 900 3240 900 {}
+N 3100 70 3100 100 {}
+N 3100 620 3100 650 {}
+N 3240 400 3240 430 {}
+N 3240 460 3260 460 {}
+N 3240 490 3240 900 {}
+N 3240 490 3260 490 {}
+N 3240 900 3480 900 {}
+N 3260 460 3260 490 {}
+N 3420 340 3420 420 {}
+N 3420 340 3800 340 {}
+N 3420 420 3440 420 {}
+N 3420 600 3420 700 {}
+N 3420 600 3440 600 {}
+N 3420 700 3800 700 {}
+N 3480 150 3480 290 {}
+N 3480 290 3480 390 {}
+N 3480 290 3680 290 {}
+N 3480 420 3560 420 {}
+N 3480 450 3480 480 {}
+N 3480 480 3480 510 {}
+N 3480 510 3480 570 {}
+N 3480 510 3680 510 {}
+N 3480 600 3500 600 {}
+N 3480 630 3480 900 {}
+N 3480 630 3500 630 {}
+N 3480 900 3680 900 {}
+N 3500 600 3500 630 {}
+N 3680 0 3680 200 {}
+N 3680 0 4060 0 {}
+N 3680 200 3700 200 {}
+N 3680 230 3700 230 {}
+N 3680 260 3680 290 {}
+N 3680 510 3680 570 {}
+N 3680 600 3700 600 {}
+N 3680 630 3680 900 {}
+N 3680 630 3700 630 {}
+N 3680 900 3860 900 {}
+N 3700 200 3700 230 {}
+N 3700 600 3700 630 {}
+N 3800 340 3800 420 {}
+N 3800 340 4180 340 {}
+N 3800 420 3820 420 {}
+N 3800 600 3800 700 {}
+N 3800 600 3820 600 {}
+N 3800 700 4180 700 {}
+N 3860 150 3860 290 {}
+N 3860 290 3860 390 {}
+N 3860 290 4060 290 {}
+N 3860 420 3940 420 {}
+N 3860 450 3860 480 {}
+N 3860 480 3860 510 {}
+N 3860 510 3860 570 {}
+N 3860 510 4060 510 {}
+N 3860 600 3880 600 {}
+N 3860 630 3860 900 {}
+N 3860 630 3880 630 {}
+N 3860 900 4060 900 {}
+N 3880 600 3880 630 {}
+N 4060 0 4060 200 {}
+N 4060 0 4440 0 {}
+N 4060 200 4080 200 {}
+N 4060 230 4080 230 {}
+N 4060 260 4060 290 {}
+N 4060 510 4060 570 {}
+N 4060 600 4080 600 {}
+N 4060 630 4060 900 {}
+N 4060 630 4080 630 {}
+N 4060 900 4240 900 {}
+N 4080 200 4080 230 {}
+N 4080 600 4080 630 {}
+N 4180 340 4180 420 {}
+N 4180 420 4200 420 {}
+N 4180 600 4180 700 {}
+N 4180 600 4200 600 {}
+N 4240 150 4240 290 {}
+N 4240 290 4240 390 {}
+N 4240 290 4440 290 {}
+N 4240 420 4320 420 {}
+N 4240 450 4240 480 {}
+N 4240 480 4240 510 {}
+N 4240 510 4240 570 {}
+N 4240 510 4440 510 {}
+N 4240 600 4260 600 {}
+N 4240 630 4240 900 {}
+N 4240 630 4260 630 {}
+N 4240 900 4440 900 {}
+N 4260 600 4260 630 {}
+N 4440 0 4440 200 {}
+N 4440 0 4520 0 {}
+N 4440 200 4460 200 {}
+N 4440 230 4460 230 {}
+N 4440 260 4440 290 {}
+N 4440 510 4440 570 {}
+N 4440 600 4460 600 {}
+N 4440 630 4440 900 {}
+N 4440 630 4460 630 {}
+N 4440 900 4520 900 {}
+N 4460 200 4460 230 {}
+N 4460 600 4460 630 {}
