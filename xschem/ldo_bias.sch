@@ -93,6 +93,8 @@ T {static switch} 3248 494 0 0 0.17 0.17 {}
 C {lab_pin.sym} 3200 460 0 0 {name=l17 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 3140 200 0 1 {name=l18 sig_type=std_logic lab=CASN}
 T {reference outputs, 1 uA sinks} 3420 -90 0 0 0.30 0.30 {}
+T {IB_EA has no pull-up when off: raising its diode to VIN delays the amplifier's start} 3420 -50 0 0 0.17 0.17 {}
+T {by about 1.5 us, onto the current amplifier's CAP recharge, and the output overshoots more} 3420 -30 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3460 420 0 0 {name=mc_ea l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3560 420 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {cascode, room at 0.6 V} 3488 454 0 0 0.17 0.17 {}
@@ -101,33 +103,30 @@ T {mirror of the sum, 1 uA} 3488 634 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3660 600 0 0 {name=off_ea l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {static switch} 3688 634 0 0 0.17 0.17 {}
 C {lab_pin.sym} 3640 600 0 0 {name=l20 sig_type=std_logic lab=ENB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3660 230 0 0 {name=off_iea l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {static switch} 3688 264 0 0 0.17 0.17 {}
-C {lab_pin.sym} 3640 230 0 0 {name=l21 sig_type=std_logic lab=ENI}
 C {opin.sym} 3480 150 3 0 {name=p4 lab=IB_EA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3840 420 0 0 {name=mc_cac l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3940 420 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3940 420 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {} 3868 454 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3840 600 0 0 {name=mo_cac l=4u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {} 3868 634 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4040 600 0 0 {name=off_cac l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {} 4068 634 0 0 0.17 0.17 {}
-C {lab_pin.sym} 4020 600 0 0 {name=l23 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 4020 600 0 0 {name=l22 sig_type=std_logic lab=ENB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4040 230 0 0 {name=off_icac l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {} 4068 264 0 0 0.17 0.17 {}
-C {lab_pin.sym} 4020 230 0 0 {name=l24 sig_type=std_logic lab=ENI}
+T {static switch} 4068 264 0 0 0.17 0.17 {}
+C {lab_pin.sym} 4020 230 0 0 {name=l23 sig_type=std_logic lab=ENI}
 C {opin.sym} 3860 150 3 0 {name=p5 lab=IB_CAC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4220 420 0 0 {name=mc_det l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 420 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4320 420 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {} 4248 454 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4220 600 0 0 {name=mo_det l=4u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {} 4248 634 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4420 600 0 0 {name=off_det l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {} 4448 634 0 0 0.17 0.17 {}
-C {lab_pin.sym} 4400 600 0 0 {name=l26 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 4400 600 0 0 {name=l25 sig_type=std_logic lab=ENB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4420 230 0 0 {name=off_idet l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {} 4448 264 0 0 0.17 0.17 {}
-C {lab_pin.sym} 4400 230 0 0 {name=l27 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 4400 230 0 0 {name=l26 sig_type=std_logic lab=ENI}
 C {opin.sym} 4240 150 3 0 {name=p6 lab=IB_DET}
 C {lab_wire.sym} 80 300 0 0 {name=w1 sig_type=std_logic lab=ENB}
 C {lab_wire.sym} 280 300 0 0 {name=w2 sig_type=std_logic lab=ENI}
@@ -378,7 +377,7 @@ N 3000 620 3040 620 {}
 N 3020 30 3020 100 {}
 N 3020 100 3040 100 {}
 N 3080 0 3080 70 {}
-N 3080 0 3680 0 {}
+N 3080 0 4060 0 {}
 N 3080 70 3100 70 {}
 N 3080 100 3100 100 {}
 N 3080 130 3080 200 {}
@@ -408,9 +407,7 @@ N 3420 420 3440 420 {}
 N 3420 600 3420 700 {}
 N 3420 600 3440 600 {}
 N 3420 700 3800 700 {}
-N 3480 150 3480 290 {}
-N 3480 290 3480 390 {}
-N 3480 290 3680 290 {}
+N 3480 150 3480 390 {}
 N 3480 420 3560 420 {}
 N 3480 450 3480 480 {}
 N 3480 480 3480 510 {}
@@ -421,17 +418,11 @@ N 3480 630 3480 900 {}
 N 3480 630 3500 630 {}
 N 3480 900 3680 900 {}
 N 3500 600 3500 630 {}
-N 3680 0 3680 200 {}
-N 3680 0 4060 0 {}
-N 3680 200 3700 200 {}
-N 3680 230 3700 230 {}
-N 3680 260 3680 290 {}
 N 3680 510 3680 570 {}
 N 3680 600 3700 600 {}
 N 3680 630 3680 900 {}
 N 3680 630 3700 630 {}
 N 3680 900 3860 900 {}
-N 3700 200 3700 230 {}
 N 3700 600 3700 630 {}
 N 3800 340 3800 420 {}
 N 3800 340 4180 340 {}
