@@ -14,7 +14,7 @@ rbyp byp0 byp 1k
 bload vout 0 i={iload}*tanh(max(v(vout),0)/50m)
 cload vout 0 100p
 
-.option gear reltol=1e-4
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_vecnames

@@ -41,7 +41,7 @@ SETTLED = 1e-3
 SETUP = """.lib {models}/cornerMOShv.lib mos_{process}
 .lib {models}/cornerRES.lib res_{passive}
 .lib {models}/cornerCAP.lib cap_{passive}
-.option gear reltol=1e-4
+.option method=gear reltol=1e-4
 .temp {temp}
 .param vdd={vdd}
 {includes}

@@ -21,7 +21,7 @@ cload vout 0 100p
 xpc ib_cac ib_cac vin vin sg13_hv_pmos w=4u l=2u ng=1
 xpd ib_det ib_det vin vin sg13_hv_pmos w=4u l=2u ng=1
 
-.option gear reltol=1e-4
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 let seed = 1

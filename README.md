@@ -79,4 +79,4 @@ Every bench works on the whole regulator except `tge` and `ea_transfer`, which d
 
 ## Simulation set-up
 
-Every deck runs with `gear reltol=1e-4`. The DC figures (`dc`, `line`, `iq`, `startup`, `modes`) come from transients that start from zero supply, so they need no operating point and every mismatch sample gives a figure: `dc` reads the output at the end of each 8 us stair of a load staircase after start-up, and `line` reads it after start-up at 1.8 V and after a ramp of 30 mV/us to 1.5 V at 20 mA. The AC benches and `step` start from operating points guessed in build/nodeset.inc, which `make netlists` writes with tools/nodesets.py: at each corner, enhancer active and bypassed, a start-up and a staircase through the eight loads of `loop` seed an operating point at each load, and the solved points become the guesses. A bench picks its guess by supply, by `nodeset_hot` (set from the temperature, since ss_cold and ss_hot share 1.62 V), by `guess_load` and by `guess_bypass` (doc/failures/operating-point-guesses.md).
+Every deck runs with `method=gear reltol=1e-4` (a bare `gear` leaves ngspice on the trapezoidal rule; doc/failures/gear-never-on.md). The DC figures (`dc`, `line`, `iq`, `startup`, `modes`) come from transients that start from zero supply, so they need no operating point and every mismatch sample gives a figure: `dc` reads the output at the end of each 8 us stair of a load staircase after start-up, and `line` reads it after start-up at 1.8 V and after a ramp of 30 mV/us to 1.5 V at 20 mA. The AC benches and `step` start from operating points guessed in build/nodeset.inc, which `make netlists` writes with tools/nodesets.py: at each corner, enhancer active and bypassed, a start-up and a staircase through the eight loads of `loop` seed an operating point at each load, and the solved points become the guesses. A bench picks its guess by supply, by `nodeset_hot` (set from the temperature, since ss_cold and ss_hot share 1.62 V), by `guess_load` and by `guess_bypass` (doc/failures/operating-point-guesses.md).
