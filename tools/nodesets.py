@@ -130,10 +130,16 @@ def read_ends(table):
     return ends
 
 
-def solve(folder, deck, vdd, load, ends, wanted):
-    """The operating point at one load, seeded with the staircase's settled voltages there."""
+def solve(folder, deck, vdd, load, ends, wanted, shunt=False):
+    """The operating point at one load, seeded with the staircase's settled voltages there.
+
+    With shunt, 1 pS from every node to ground helps Newton's method past the nanoamp nodes;
+    it moves the solution by picoamps, which a guess can carry.
+    """
     nodesets = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in ends.items())
-    run = folder / f"op_{load:g}"
+    if shunt:
+        nodesets += "\n.option rshunt=1e12"
+    run = folder / f"op_{load:g}{'_shunt' if shunt else ''}"
     run.mkdir(exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT.read_text())
     (run / "run.sp").write_text(deck + OPERATING_POINT.format(vdd=vdd, load=load, nodesets=nodesets))
@@ -180,7 +186,9 @@ def settle(corner, bypass):
     solved, seed = {}, ends[LOADS[0]]
     for load in LOADS:
         solved[load] = (solve(folder, op_deck, vdd, load, seed, wanted)
-                        or solve(folder, op_deck, vdd, load, ends[load], wanted))
+                        or solve(folder, op_deck, vdd, load, ends[load], wanted)
+                        or solve(folder, op_deck, vdd, load, seed, wanted, shunt=True)
+                        or solve(folder, op_deck, vdd, load, ends[load], wanted, shunt=True))
         if solved[load] is None:
             sys.exit(f"nodesets: no operating point at {load} mA in {folder}, see its op runs")
         seed = solved[load]
