@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the requirement and the plan, and a second reading of the plan added one case. Each finding is kept here with the fix that the design carries and the run or row that covers it. Rows are those of signoff/ldo.toml; make targets are run outside CI and their results are in doc/design-runs.md.
+The findings R1 to R13 were raised against the plan before any circuit existed, from the requirement and the plan alone, C1 from a second reading of the plan, R14 to R19 from simulations of the first circuit and R20 to R24 from the revised plan. Each finding is kept here with the fix that the design carries and the run or row that covers it. Rows are those of signoff/ldo.toml; make targets are run outside CI and their results are in doc/design-runs.md.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 .include cac.spice
 
 .subckt ldo VIN VOUT VREF EN BYP VSS loop_vac=0 loop_iac=0 tge_vac=0 tge_iac=0
-xbias VIN VSS EN ib_ea ib_cac ib_det ldo_bias
+xbias VIN VSS EN ib_ea ib_cac ib_det BYP bypq ldo_bias
 xea VIN VSS EN VREF VFB VOUT vg_ea ib_ea ldo_ea
 
 * loop probe: every path of the regulation loop passes the amplifier output
@@ -9,7 +9,8 @@ vloop vg_ea vg dc 0 ac {loop_vac}
 iloop 0 vg dc 0 ac {loop_iac}
 
 xpass VIN vg VOUT VFB VSS ldo_pass
-xcac VIN VSS EN BYP cap vg ib_cac cref cac tge_vac={tge_vac} tge_iac={tge_iac}
+* the current amplifier takes BYP through the bias block, which holds it off for a few us after EN
+xcac VIN VSS EN bypq cap vg ib_cac cref cac tge_vac={tge_vac} tge_iac={tge_iac}
 xcvar VIN cap cref s1 s2 s3 VSS cvar_bank
 xdet VIN VSS EN BYP vg VOUT ib_det s1 s2 s3 region_det
 
@@ -26,4 +27,5 @@ xwib3 ib_det VSS cparasitic c=20f
 xws1 s1 VSS cparasitic c=5f
 xws2 s2 VSS cparasitic c=5f
 xws3 s3 VSS cparasitic c=5f
+xwbypq bypq VSS cparasitic c=5f
 .ends

@@ -6,8 +6,8 @@ lipcaplessldo cac_gain: current gain of the current amplifier from CAP into the 
 .include ../spice/cac.spice
 
 * amplifier with its bias and the C_var bank in state 0, loaded by the pass gate
-xbias vin 0 en ib_ea ib_cac ib_det ldo_bias
-xcac vin 0 en byp cap vg_amp ib_cac cref cac
+xbias vin 0 en ib_ea ib_cac ib_det byp bypq ldo_bias
+xcac vin 0 en bypq cap vg_amp ib_cac cref cac
 xcvar vin cap cref 0 0 0 0 cvar_bank
 xpass vin vg vout vfb 0 ldo_pass
 vin vin 0 {vdd}

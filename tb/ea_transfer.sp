@@ -2,7 +2,7 @@ lipcaplessldo ea_transfer: amplifier output current against input error, gate he
 .include ../spice/ldo.spice
 .param error=0
 
-xbias vin 0 en ib_ea ib_cac ib_det ldo_bias
+xbias vin 0 en ib_ea ib_cac ib_det 0 bypq ldo_bias
 xea vin 0 en vref vfb vout vg ib_ea ldo_ea
 vin vin 0 {vdd}
 ren vin en 1k

@@ -3,8 +3,8 @@ lipcaplessldo tge: phase margin of the current amplifier's transconductance-enha
 .param probe_v=0 probe_i=0 n1=0 n2=0 n3=0
 
 * block bench: bias, current amplifier and C_var bank, with the gate held at its 1 mA level
-xbias vin 0 en ib_ea ib_cac ib_det ldo_bias
-xcac vin 0 en byp cap vg ib_cac cref cac tge_vac={probe_v} tge_iac={probe_i}
+xbias vin 0 en ib_ea ib_cac ib_det byp bypq ldo_bias
+xcac vin 0 en bypq cap vg ib_cac cref cac tge_vac={probe_v} tge_iac={probe_i}
 xcvar vin cap cref s1 s2 s3 0 cvar_bank
 vin vin 0 {vdd}
 ren vin en 1k

@@ -484,3 +484,95 @@ N 4440 630 4460 630 {}
 N 4440 900 4520 900 {}
 N 4460 200 4460 230 {}
 N 4460 600 4460 630 {}
+T {enhancer hold} 4700 -90 0 0 0.30 0.30 {}
+T {BYPQ holds the current amplifier's output cut for a few us after EN, so that CAP and C_var} 4700 -50 0 0 0.17 0.17 {}
+T {settle with stage 1 before the gain of 50 reaches VG; the start-up overshoot came from that recharge} 4700 -30 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4760 100 0 0 {name=hold_p l=10u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one tenth of core, 45 nA} 4788 134 0 0 0.17 0.17 {}
+C {lab_pin.sym} 4740 100 0 0 {name=l101 sig_type=std_logic lab=GATEP}
+C {sg13g2_pr/cap_cmim.sym} 4880 560 0 0 {name=chold model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {0.3 pF, about 3 us at tt after the bias} 4900 600 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4980 700 0 0 {name=hold_rst l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {empties CHOLD when off} 5008 734 0 0 0.17 0.17 {}
+C {lab_pin.sym} 4960 700 0 0 {name=l102 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5120 250 0 0 {name=hold_ip l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long: slow input, small crowbar} 5148 284 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5120 550 0 0 {name=hold_in l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5320 150 0 0 {name=hold_np1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5320 300 0 0 {name=hold_np2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5320 600 0 0 {name=hold_nn1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5480 600 0 0 {name=hold_nn2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {ipin.sym} 5250 300 0 0 {name=p7 lab=BYP}
+C {lab_pin.sym} 5460 600 0 0 {name=l103 sig_type=std_logic lab=BYP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5660 250 0 0 {name=hold_op l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5660 550 0 0 {name=hold_on l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {opin.sym} 5760 400 0 0 {name=p8 lab=BYPQ}
+N 4780 0 4780 40 {lab=VIN}
+N 4780 40 4780 70 {lab=VIN}
+N 4780 100 4810 100 {lab=VIN}
+N 4810 100 4810 40 {lab=VIN}
+N 4810 40 4780 40 {lab=VIN}
+N 4780 130 4780 400 {lab=HOLD}
+N 4780 400 4880 400 {lab=HOLD}
+N 4880 400 4880 530 {lab=HOLD}
+N 4880 590 4880 900 {lab=VSS}
+N 4880 400 5000 400 {lab=HOLD}
+N 5000 400 5000 670 {lab=HOLD}
+N 5000 700 5000 730 {lab=VSS}
+N 5000 730 5000 900 {lab=VSS}
+N 5000 400 5080 400 {lab=HOLD}
+N 5080 250 5080 400 {lab=HOLD}
+N 5080 400 5080 550 {lab=HOLD}
+N 5080 250 5100 250 {lab=HOLD}
+N 5080 550 5100 550 {lab=HOLD}
+N 5140 0 5140 220 {lab=VIN}
+N 5140 220 5140 250 {lab=VIN}
+N 5140 280 5140 400 {lab=WAIT}
+N 5140 400 5140 520 {lab=WAIT}
+N 5140 550 5140 580 {lab=VSS}
+N 5140 580 5140 900 {lab=VSS}
+N 5140 400 5220 400 {lab=WAIT}
+N 5220 150 5220 400 {lab=WAIT}
+N 5220 400 5220 600 {lab=WAIT}
+N 5220 150 5300 150 {lab=WAIT}
+N 5220 600 5300 600 {lab=WAIT}
+N 5250 300 5300 300 {lab=BYP}
+N 5340 0 5340 120 {lab=VIN}
+N 5340 120 5340 150 {lab=VIN}
+N 5340 180 5340 270 {lab=NORP}
+N 5340 300 5380 300 {lab=VIN}
+N 5380 300 5380 0 {lab=VIN}
+N 5340 330 5340 450 {lab=ONQ}
+N 5340 450 5340 570 {lab=ONQ}
+N 5340 450 5500 450 {lab=ONQ}
+N 5500 450 5500 570 {lab=ONQ}
+N 5340 600 5340 630 {lab=VSS}
+N 5340 630 5340 900 {lab=VSS}
+N 5500 600 5500 630 {lab=VSS}
+N 5500 630 5500 900 {lab=VSS}
+N 5500 450 5620 450 {lab=ONQ}
+N 5620 250 5620 450 {lab=ONQ}
+N 5620 450 5620 550 {lab=ONQ}
+N 5620 250 5640 250 {lab=ONQ}
+N 5620 550 5640 550 {lab=ONQ}
+N 5680 0 5680 220 {lab=VIN}
+N 5680 220 5680 250 {lab=VIN}
+N 5680 280 5680 400 {lab=BYPQ}
+N 5680 400 5680 520 {lab=BYPQ}
+N 5680 550 5680 580 {lab=VSS}
+N 5680 580 5680 900 {lab=VSS}
+N 5680 400 5760 400 {lab=BYPQ}
+N 4520 0 4780 0 {lab=VIN}
+N 4780 0 5140 0 {lab=VIN}
+N 5140 0 5340 0 {lab=VIN}
+N 5340 0 5380 0 {lab=VIN}
+N 5380 0 5680 0 {lab=VIN}
+N 4520 900 4880 900 {lab=VSS}
+N 4880 900 5000 900 {lab=VSS}
+N 5000 900 5140 900 {lab=VSS}
+N 5140 900 5340 900 {lab=VSS}
+N 5340 900 5500 900 {lab=VSS}
+N 5500 900 5680 900 {lab=VSS}
+C {lab_wire.sym} 4830 400 0 0 {name=w20 sig_type=std_logic lab=HOLD}
+C {lab_wire.sym} 5180 400 0 0 {name=w21 sig_type=std_logic lab=WAIT}
+C {lab_wire.sym} 5420 450 0 0 {name=w22 sig_type=std_logic lab=ONQ}

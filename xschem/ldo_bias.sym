@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 60 {}
-T {@symname} -60 65 0 0 0.25 0.25 {}
+B 4 -80 -20 80 80 {}
+T {@symname} -60 85 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VIN dir=inout}
@@ -28,3 +28,9 @@ T {IB_CAC} 75 15 0 1 0.15 0.15 {}
 L 4 100 40 80 40 {}
 B 5 97.5 37.5 102.5 42.5 {name=IB_DET dir=out}
 T {IB_DET} 75 35 0 1 0.15 0.15 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=BYP dir=in}
+T {BYP} -75 55 0 0 0.15 0.15 {}
+L 4 100 60 80 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=BYPQ dir=out}
+T {BYPQ} 75 55 0 1 0.15 0.15 {}

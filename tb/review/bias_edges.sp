@@ -1,4 +1,4 @@
-lipcaplessldo review: reference currents after a supply ramp and at each EN edge, tt at three temperatures
+lipcaplessldo review: reference currents and the enhancer hold after a supply ramp and at each EN edge, tt at three temperatures
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -6,7 +6,7 @@ lipcaplessldo review: reference currents after a supply ramp and at each EN edge
 .option method=gear reltol=1e-4
 
 * each output sinks from a diode like the one its block mirrors from
-xbias vin 0 en ib_ea ib_cac ib_det ldo_bias
+xbias vin 0 en ib_ea ib_cac ib_det 0 bypq ldo_bias
 vea ea ib_ea 0
 vcac cac ib_cac 0
 vdet det ib_det 0
@@ -34,6 +34,9 @@ foreach celsius -20 27 105
   meas tran settled find i(vea) at=44.9u
   meas tran ramp_time when i(vea)=0.9*ea rise=1
   meas tran enable_time when i(vea)=0.9*settled rise=1 from=30u
+  meas tran start_release when v(bypq)=0.5*v(vin) fall=1
+  meas tran hold_off find v(bypq) at=29.9u
+  meas tran enable_release when v(bypq)=0.9 fall=1 from=30u
   let ea_ua = ea * 1e6
   let cac_ua = cac * 1e6
   let det_ua = det * 1e6
@@ -41,7 +44,9 @@ foreach celsius -20 27 105
   let start_vin = ramp_time / 10e-6 * 1.8
   let enable_us = (enable_time - 30e-6) * 1e6
   let overshoot_pct = (peak / settled - 1) * 100
-  echo "temp $celsius ea_ua $&ea_ua cac_ua $&cac_ua det_ua $&det_ua off_na $&off_na start_vin $&start_vin enable_us $&enable_us overshoot_pct $&overshoot_pct"
+  let start_hold_us = start_release * 1e6
+  let enable_hold_us = (enable_release - 30e-6) * 1e6
+  echo "temp $celsius ea_ua $&ea_ua cac_ua $&cac_ua det_ua $&det_ua off_na $&off_na start_vin $&start_vin enable_us $&enable_us overshoot_pct $&overshoot_pct start_hold_us $&start_hold_us enable_hold_us $&enable_hold_us hold_off_v $&hold_off"
 end
 .endc
 .end

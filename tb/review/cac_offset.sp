@@ -9,8 +9,8 @@ lipcaplessldo review: DC current of the current amplifier into the gate over 30 
 .param gate=0.82
 .temp 27
 
-xbias vin 0 vin ib_ea ib_cac ib_det ldo_bias
-xcac vin 0 vin 0 cap vg ib_cac cref cac
+xbias vin 0 vin ib_ea ib_cac ib_det 0 bypq ldo_bias
+xcac vin 0 vin bypq cap vg ib_cac cref cac
 xcvar vin cap cref 0 0 0 0 cvar_bank
 vin vin 0 1.8
 vg vg 0 {gate}

@@ -7,7 +7,7 @@ lipcaplessldo review: output error from the error amplifier and divider over 30 
 .include ../../../build/netlist/ldo_pass.spice
 .temp 27
 
-xbias vin 0 vin ib_ea ib_cac ib_det ldo_bias
+xbias vin 0 vin ib_ea ib_cac ib_det 0 bypq ldo_bias
 xea vin 0 vin vref vfb vout vg ib_ea ldo_ea
 xpass vin vg vout vfb 0 ldo_pass
 vin vin 0 pwl(0 0 10u 1.8)
