@@ -10,7 +10,8 @@ C {ipin.sym} -300 120 0 0 {name=p_EN lab=EN}
 C {ipin.sym} -300 200 0 0 {name=p_IB lab=IB}
 C {ipin.sym} -300 480 0 0 {name=p_VREF lab=VREF}
 C {ipin.sym} -300 560 0 0 {name=p_VFB lab=VFB}
-C {opin.sym} 3920 430 0 1 {name=p_VG lab=VG}
+C {opin.sym} 5880 430 0 1 {name=p_VG lab=VG}
+C {lab_pin.sym} 3920 430 0 1 {name=l99 sig_type=std_logic lab=VG}
 C {iopin.sym} 2580 560 0 1 {name=p_VOUT lab=VOUT}
 C {lab_pin.sym} -240 120 0 1 {name=l1 sig_type=std_logic lab=EN}
 T {bias and cascode gates} -200 -120 0 0 0.3 0.3 {}
@@ -62,15 +63,15 @@ C {lab_pin.sym} 1380 800 0 1 {name=l12 sig_type=std_logic lab=D2}
 T {push-pull output, cc into vgn} 2120 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2180 80 0 0 {name=MPU l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {pull-up 1:1} 2208 114 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2420 80 0 1 {name=MXP l=6u w=120u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {rest 10 uA, long for matching} 2109 114 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 80 0 1 {name=MXP l=6u w=180u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {rest 15 uA, long for matching} 2109 114 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 330 0 0 {name=MPUC l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {pull-up cascode} 2268 364 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 530 0 0 {name=MPDC l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cc buffer, 12 uA} 2268 564 0 0 0.17 0.17 {}
+T {cc buffer, 17 uA} 2268 564 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 880 0 0 {name=MPD l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {pull-down 1:1} 2208 914 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2420 880 0 1 {name=MXN l=6u w=120u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2420 880 0 1 {name=MXN l=6u w=179.2u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2520 330 0 0 {name=MEN l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {off pull-up} 2548 364 0 0 0.17 0.17 {}
 C {sg13g2_pr/cap_cmim.sym} 2520 620 0 0 {name=CC model=cap_cmim w=47.9u l=47.9u m=1 spiceprefix=X}
@@ -84,13 +85,13 @@ C {lab_pin.sym} 2120 880 0 0 {name=l18 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 2480 880 0 1 {name=l19 sig_type=std_logic lab=RG}
 C {lab_pin.sym} 2460 330 0 0 {name=l20 sig_type=std_logic lab=EN}
 T {rest replica} 2740 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 80 0 0 {name=MXR l=6u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 80 0 0 {name=MXR l=6u w=36u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {a fifth of the rest} 2828 114 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 330 0 0 {name=MXRC l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {copies mpuc} 2828 364 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 530 0 0 {name=MNRC l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copies mpdc} 2828 564 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 880 0 0 {name=MXNR l=6u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 880 0 0 {name=MXNR l=6u w=36u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {rest sink diode} 2828 914 0 0 0.17 0.17 {}
 C {lab_pin.sym} 2760 80 0 0 {name=l21 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2760 330 0 0 {name=l22 sig_type=std_logic lab=PBC}
@@ -119,6 +120,68 @@ C {lab_pin.sym} 3180 330 0 0 {name=l28 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 3240 400 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3500 330 0 1 {name=l30 sig_type=std_logic lab=VFB}
 C {lab_pin.sym} 3420 880 0 1 {name=l31 sig_type=std_logic lab=RG}
+T {one-shot pull-down} 4060 -120 0 0 0.3 0.3 {}
+T {tail 8 uA} 4208 114 0 0 0.17 0.17 {}
+T {rppd 6.2 kOhm, 25 mV at 4 uA} 4300 150 0 0 0.17 0.17 {}
+T {matched pair, wells at sources} 4330 364 0 0 0.17 0.17 {}
+T {cascode, keeps moa drain off oa} 4330 514 0 0 0.17 0.17 {}
+T {mirror diode} 4040 914 0 0 0.17 0.17 {}
+T {trips near 0.7 V} 4528 914 0 0 0.17 0.17 {}
+T {load 0.5 uA} 4528 114 0 0 0.17 0.17 {}
+T {off: holds o2 high} 4600 150 0 0 0.17 0.17 {}
+T {re-arm timer} 4820 -100 0 0 0.2 0.2 {}
+T {8 uA, about 20 ns} 4888 114 0 0 0.17 0.17 {}
+T {0.7 uA, re-arms in about 500 ns} 4888 914 0 0 0.17 0.17 {}
+T {180 fF} 5020 615 0 0 0.17 0.17 {}
+T {pulse gate} 5140 -100 0 0 0.2 0.2 {}
+T {bounded sink} 5420 -100 0 0 0.2 0.2 {}
+T {2 uA} 5468 114 0 0 0.17 0.17 {}
+T {1 pF, holds sb as x charges} 5250 500 0 0 0.17 0.17 {}
+T {x14, 28 uA} 5708 914 0 0 0.17 0.17 {}
+T {switch} 5708 634 0 0 0.17 0.17 {}
+T {0.4 % short of its share: its drain sits below the replica} 2180 950 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4180 80 0 0 {name=MOT l=2u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4140 80 0 0 {name=l101 sig_type=std_logic lab=IB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4100 330 0 0 {name=MOB l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4060 330 0 0 {name=l102 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/rppd.sym} 4280 240 0 0 {name=ROS model=rppd w=0.5u l=12u m=1 spiceprefix=X body=VSS b=0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 330 0 1 {name=MOA l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4340 330 0 1 {name=l103 sig_type=std_logic lab=VFB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 480 0 1 {name=MOC l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4340 480 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4140 880 0 1 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4260 880 0 0 {name=MNA l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 880 0 0 {name=MO2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 80 0 0 {name=MP2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4460 80 0 0 {name=l105 sig_type=std_logic lab=IB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4660 80 0 1 {name=MOE l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4690 80 0 1 {name=l106 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 4560 600 0 1 {name=l107 sig_type=std_logic lab=O2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4860 80 0 0 {name=MUS l=2u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 80 0 0 {name=l108 sig_type=std_logic lab=IB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4860 330 0 0 {name=MUW l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 330 0 1 {name=l109 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4860 700 0 0 {name=MDW l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 700 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4860 880 0 0 {name=MDS l=14u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 880 0 0 {name=l111 sig_type=std_logic lab=NBC}
+C {sg13g2_pr/cap_cmim.sym} 5000 620 0 0 {name=CD model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5200 150 0 0 {name=MNRP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5160 150 0 0 {name=l112 sig_type=std_logic lab=O2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5200 330 0 0 {name=MNRP2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5260 330 0 1 {name=l113 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5200 880 0 0 {name=MNRN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5340 880 0 1 {name=MNRN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5380 880 0 1 {name=l114 sig_type=std_logic lab=O2}
+C {lab_pin.sym} 5280 600 0 1 {name=l115 sig_type=std_logic lab=P}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5440 80 0 0 {name=MSB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5400 80 0 0 {name=l116 sig_type=std_logic lab=IB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5480 880 0 1 {name=MSD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5410 650 0 0 {name=CSB model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5680 880 0 0 {name=MS l=1u w=28u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5680 600 0 0 {name=MSW l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5740 600 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5620 600 0 0 {name=l118 sig_type=std_logic lab=P}
 N -120 -40 -120 50 {}
 N -120 -40 120 -40 {}
 N -120 110 -120 160 {}
@@ -422,3 +485,133 @@ N 980 110 980 200 {}
 N 980 200 1040 200 {}
 N 980 50 1000 50 {}
 N 980 80 1000 80 {}
+N 4200 50 4220 50 {}
+N 4220 50 4220 80 {}
+N 4200 80 4220 80 {}
+N 4200 -40 4200 50 {}
+N 4140 80 4160 80 {}
+N 4200 110 4200 180 {}
+N 4120 180 4280 180 {}
+N 4120 300 4140 300 {}
+N 4140 300 4140 330 {}
+N 4120 330 4140 330 {}
+N 4120 180 4120 300 {}
+N 4060 330 4080 330 {}
+N 4280 180 4280 210 {}
+N 4280 270 4280 300 {}
+N 4280 300 4260 300 {}
+N 4260 300 4260 330 {}
+N 4280 330 4260 330 {}
+N 4320 330 4340 330 {}
+N 4280 450 4260 450 {}
+N 4260 450 4260 480 {}
+N 4280 480 4260 480 {}
+N 4320 480 4340 480 {}
+N 4280 360 4280 450 {}
+N 4120 360 4120 850 {}
+N 4120 910 4100 910 {}
+N 4100 910 4100 880 {}
+N 4120 880 4100 880 {}
+N 4160 880 4240 880 {}
+N 4120 800 4200 800 {}
+N 4200 800 4200 880 {}
+N 4280 910 4300 910 {}
+N 4300 910 4300 880 {}
+N 4280 880 4300 880 {}
+N 4280 510 4280 850 {}
+N 4120 910 4120 1000 {}
+N 4280 910 4280 1000 {}
+N 4280 700 4440 700 {}
+N 4440 700 4440 880 {}
+N 4440 880 4480 880 {}
+N 4520 910 4540 910 {}
+N 4540 910 4540 880 {}
+N 4520 880 4540 880 {}
+N 4520 910 4520 1000 {}
+N 4520 50 4540 50 {}
+N 4540 50 4540 80 {}
+N 4520 80 4540 80 {}
+N 4520 -40 4520 50 {}
+N 4460 80 4480 80 {}
+N 4520 110 4520 850 {}
+N 4640 50 4620 50 {}
+N 4620 50 4620 80 {}
+N 4640 80 4620 80 {}
+N 4640 -40 4640 50 {}
+N 4680 80 4690 80 {}
+N 4640 110 4640 180 {}
+N 4640 180 4520 180 {}
+N 4520 600 4560 600 {}
+N 4880 50 4900 50 {}
+N 4900 50 4900 80 {}
+N 4880 80 4900 80 {}
+N 4880 -40 4880 50 {}
+N 4820 80 4840 80 {}
+N 4880 330 4920 330 {}
+N 4880 110 4880 300 {}
+N 4880 700 4920 700 {}
+N 4880 910 4900 910 {}
+N 4900 910 4900 880 {}
+N 4880 880 4900 880 {}
+N 4820 880 4840 880 {}
+N 4880 730 4880 850 {}
+N 4880 910 4880 1000 {}
+N 4820 330 4840 330 {}
+N 4820 700 4840 700 {}
+N 4820 330 4820 700 {}
+N 4520 520 4820 520 {}
+N 4880 360 4880 670 {}
+N 4880 520 5000 520 {}
+N 5000 520 5000 590 {}
+N 5000 650 5000 1000 {}
+N 5220 120 5240 120 {}
+N 5240 120 5240 150 {}
+N 5220 150 5240 150 {}
+N 5220 -40 5220 120 {}
+N 5160 150 5180 150 {}
+N 5220 330 5260 330 {}
+N 5220 180 5220 300 {}
+N 5220 910 5240 910 {}
+N 5240 910 5240 880 {}
+N 5220 880 5240 880 {}
+N 5320 910 5300 910 {}
+N 5300 910 5300 880 {}
+N 5320 880 5300 880 {}
+N 5360 880 5380 880 {}
+N 5220 360 5220 850 {}
+N 5220 780 5320 780 {}
+N 5320 780 5320 850 {}
+N 5220 910 5220 1000 {}
+N 5320 910 5320 1000 {}
+N 5000 520 5080 520 {}
+N 5080 330 5080 880 {}
+N 5080 330 5180 330 {}
+N 5080 880 5180 880 {}
+N 5220 600 5280 600 {}
+N 5460 50 5480 50 {}
+N 5480 50 5480 80 {}
+N 5460 80 5480 80 {}
+N 5460 -40 5460 50 {}
+N 5400 80 5420 80 {}
+N 5460 110 5460 850 {}
+N 5460 910 5440 910 {}
+N 5440 910 5440 880 {}
+N 5460 880 5440 880 {}
+N 5500 880 5660 880 {}
+N 5460 800 5540 800 {}
+N 5540 800 5540 880 {}
+N 5460 910 5460 1000 {}
+N 5410 560 5460 560 {}
+N 5410 560 5410 620 {}
+N 5410 680 5410 1000 {}
+N 5700 910 5720 910 {}
+N 5720 910 5720 880 {}
+N 5700 880 5720 880 {}
+N 5700 910 5700 1000 {}
+N 5700 600 5740 600 {}
+N 5620 600 5660 600 {}
+N 5700 630 5700 850 {}
+N 5700 570 5700 430 {}
+N 5700 430 5880 430 {}
+N 3340 -40 5460 -40 {}
+N 3720 1000 5700 1000 {}
