@@ -125,3 +125,34 @@ At tt the base state is 17 % above the null at light load and on it at 20 mA, wh
 | `cvar_steps`, smallest step | 1.358 | 1.358 | 1.360 | 1.360 | 1.360 |
 
 The TGE loop of the current amplifier has no gain at slow MOS, -20 C and 1.5 V, so the enhancer stops working there; 1.5 V is inside the input range, though every rejection row is judged from 1.62 V. It is not mended yet and is kept in signoff/pending as a case. The `cac_gain` bench holds the gate at a level chosen per corner of the lock, so at the crossings it finds no operating point (ss_cold_1v5, ss_bcs) or runs at another load (ff_hot_1v62 at 3.9 mA, ff_wcs at 2.4 mA); its figures there say only that the gain stays near 49.
+
+## One-shot pull-down and Cc buffer
+
+The error amplifier now has a bounded-charge pull-down on VG beside the auxiliary sink. A PMOS pair compares VFB with VREF, with 6.2 kOhm of rppd in the source of the VFB-gated device and 8 uA of tail from IB, so it balances when VFB is I R = 25 mV below VREF. Because IB is the sum of the bias block's rising and falling branches, both referred to rppd, the product I R follows only the resistor's 170 ppm/K. A PMOS cascode with its gate on VSS keeps the large input device's drain off the mirror output, and one common-source stage drives a NOR gate whose second input is a timer capacitor. The gate's output switches a 28 uA mirror onto VG until the timer charges (about 20 ns), and the timer bleeds for about 500 ns before the next pulse is allowed. At rest the pulse is low and the sink carries no current, so G_m is that of the input stage alone. The Cc buffer's rest was raised from 10 to 15 uA (the replica from 2 to 3 uA) for the light-load margin at ff_hot, with the pull-down rest source 0.4 % narrow to hold the output error (doc/failures/phase-margin-ff-hot-light-load.md). The earlier attempts are in doc/failures/one-shot-late-and-heavy.md.
+
+With VG held by a source and VFB ramped (a block deck of bias and amplifier on a copy of the netlist, not part of the project), the threshold reads 25.7 mV at tt, 26.1 at ss_cold, 27.2 at ss_hot and 24.9 at ff_hot. On a ramp of 5 mV/ns the pulse starts 9 to 11 ns after the crossing and lasts 19.2, 21.7, 21.9 and 17.4 ns. A second dip 300 or 600 ns after an 80 ns dip draws no pulse. The spread over mismatch was not simulated. By hand the pair and its mirror give about 1.5 mV sigma, so at 3 sigma the threshold spans about 20.4 to 31.7 mV over the corners, and the high end at ss_hot is over the 30 mV of the plan.
+
+`signoff sim signoff/ldo.toml step --corner C --samples 0 --out build/final/step_C`, schematic with the drawn cells from extraction:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| undershoot (mV) | 155.2 | 138.6 | 191.7 | 188.6 |
+| overshoot after the step (mV) | 3.0 | 7.7 | 0.6 | 2.3 |
+| peak gate sink (uA) | 86.5 | 80.3 | 73.9 | 92.7 |
+| pass current meets the load (ns) | 35.6 | 34.9 | 40.2 | 39.4 |
+| ringing in the last microsecond, peak to peak (mV) | 0.0 | 0.0 | 0.0 | 0.0 |
+
+The undershoot row (200 mV) is met at every corner. The design target of 170 mV is missed at ss_hot and ff_hot, because the pulse starts about 10 ns after VFB crosses the threshold, close to the minimum, and a larger or longer pulse overshoots at tt. The peak gate sink includes a spike of under 1 ns while the switch charges its source node. Before the change the figures were 201, 173, 251 and 258 mV.
+
+`signoff sim signoff/ldo.toml loop --corner C --samples 0 --out build/final/loop_C`, worst of the sixteen points:
+
+| corner | worst margin (deg) | where | points not measured |
+|---|---|---|---|
+| tt | 48.7 | 0.1 mA, bypassed | 0.3 mA active (no operating point); bypassed 2 to 20 mA, the run was stopped unfinished |
+| ss_cold | 52.7 | 5 mA, bypassed | none |
+| ss_hot | | | not run |
+| ff_hot | 46.8 | 0.1 mA, bypassed | bypassed 3 mA (no operating point); bypassed 5 to 20 mA, the run was stopped unfinished |
+
+The ss_cold run was made with `-D netlist=build/exp/fin4/netlist --out build/exp/fin4/loop_ss_cold`, a netlist that equals the committed one device for device. Every margin read at tt and ff_hot comes from an operating point that Newton's method found, and the loads read at ff_hot cover the light-load point that held the row (44.5 degrees before). The rest of the margins were 58 degrees or more at ff_hot and 55.6 or more at tt. Neither run gives the row a figure, because `loop` stops counting once one operating point fails. The new nodes of the one-shot have no guesses in build/nodeset.inc, which was made before them, and tb/loop.sp now guesses only the comparator output and the pulse, so the guesses must be rebuilt (`make netlists`) before `loop` is trusted at every corner. Before the change the worst margins were 48.0, 47.2, 49.1 and 44.5 degrees.
+
+`signoff sim signoff/ldo.toml dc --corner tt --samples 0` reads 5.10, 4.87, 4.46 and 4.25 mV at 0.1, 1, 10 and 20 mA, against 4.95, 4.79, 4.49 and 4.33 mV before the change. The settled level after `step` moved by -0.05 mV at tt, +0.7 mV at ff_hot and +2.2 mV at ss_hot, because the trim of the pull-down rest source holds at tt only. `tge` at tt, which contains no error amplifier, reads 72.9 degrees in its worst state (S3) with the drawn current amplifier from extraction. The ground current was not rerun. The one-shot adds about 10.5 uA at rest (tail 8, second stage 0.5, sink bias 2) and the Cc buffer and its replica about 6 uA, so about 73 uA is expected at tt against the 80 uA row.
