@@ -128,7 +128,7 @@ The TGE loop of the current amplifier has no gain at slow MOS, -20 C and 1.5 V, 
 
 ## One-shot pull-down and Cc buffer
 
-The error amplifier now has a bounded-charge pull-down on VG beside the auxiliary sink. A PMOS pair compares VFB with VREF, with 6.2 kOhm of rppd in the source of the VFB-gated device and 8 uA of tail from IB, so it balances when VFB is I R = 25 mV below VREF. Because IB is the sum of the bias block's rising and falling branches, both referred to rppd, the product I R follows only the resistor's 170 ppm/K. A PMOS cascode with its gate on VSS keeps the large input device's drain off the mirror output, and one common-source stage drives a NOR gate whose second input is a timer capacitor. The gate's output switches a 28 uA mirror onto VG until the timer charges (about 20 ns), and the timer bleeds for about 500 ns before the next pulse is allowed. At rest the pulse is low and the sink carries no current, so G_m is that of the input stage alone. The Cc buffer's rest was raised from 10 to 15 uA (the replica from 2 to 3 uA) for the light-load margin at ff_hot, with the pull-down rest source 0.4 % narrow to hold the output error (doc/failures/phase-margin-ff-hot-light-load.md). The earlier attempts are in doc/failures/one-shot-late-and-heavy.md.
+The error amplifier now has a bounded-charge pull-down on VG beside the auxiliary sink. A PMOS pair compares VFB with VREF, with 6.2 kOhm of rppd in the source of the VFB-gated device and 8 uA of tail from IB, so it balances when VFB is 25 mV below VREF (half the tail across the resistor). Because IB is the sum of the bias block's rising and falling branches, both referred to rppd, that drop follows only the resistor's 170 ppm/K. A PMOS cascode with its gate on VSS keeps the large input device's drain off the mirror output, and one common-source stage drives a NOR gate whose second input is a timer capacitor. The gate's output switches a 28 uA mirror onto VG until the timer charges (about 20 ns), and the timer bleeds for about 500 ns before the next pulse is allowed. At rest the pulse is low and the sink carries no current, so G_m is that of the input stage alone. The Cc buffer's rest was raised from 10 to 15 uA (the replica from 2 to 3 uA) for the light-load margin at ff_hot, with the pull-down rest source 0.4 % narrow to hold the output error (doc/failures/phase-margin-ff-hot-light-load.md). The earlier attempts are in doc/failures/one-shot-late-and-heavy.md.
 
 With VG held by a source and VFB ramped (a block deck of bias and amplifier on a copy of the netlist, not part of the project), the threshold reads 25.7 mV at tt, 26.1 at ss_cold, 27.2 at ss_hot and 24.9 at ff_hot. On a ramp of 5 mV/ns the pulse starts 9 to 11 ns after the crossing and lasts 19.2, 21.7, 21.9 and 17.4 ns. A second dip 300 or 600 ns after an 80 ns dip draws no pulse. The spread over mismatch was not simulated. By hand the pair and its mirror give about 1.5 mV sigma, so at 3 sigma the threshold spans about 20.4 to 31.7 mV over the corners, and the high end at ss_hot is over the 30 mV of the plan.
 
