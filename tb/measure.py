@@ -403,52 +403,110 @@ def bench_modes(folder, settle=0.2e-6, window=3e-6):
     return figures
 
 
-def cancellation_fit(capacitance, rejection_db):
-    """Optimum C_var and rejection floor, from a parabola in ripple power near the null.
+def cancellation_fit(capacitance, ripple):
+    """Optimum C_var and rejection floor, from the complex output ripple against C_var.
 
-    The ripple left at the output is k (C - C_opt) in phase with the injected current plus a
-    quadrature part q that C_var cannot reach, so its power is a parabola in C.
+    The output ripple is linear in C_var near the null, a + k C: a line through the points
+    nearest the smallest ripple gives the C that leaves least ripple and the part left over,
+    in quadrature with the injected current, which C_var cannot reach.
     """
     order = np.argsort(capacitance)
     capacitance = np.asarray(capacitance, dtype=float)[order]
-    power = 10.0 ** (np.asarray(rejection_db, dtype=float)[order] / 10.0)
-    best = int(np.argmin(power))
-    if best == 0 or best == len(power) - 1:
-        raise MeasureError("the null lies outside the swept C_var")
-    window = slice(max(best - 2, 0), min(best + 3, len(power)))
-    curve, slope, offset = np.polyfit(capacitance[window], power[window], 2)
-    if curve <= 0:
-        raise MeasureError("rejection has no minimum near the swept null")
-    optimum = -slope / (2.0 * curve)
-    floor = offset - slope * slope / (4.0 * curve)
-    floor_db = 10.0 * math.log10(floor) if floor > 0 else float(10.0 * math.log10(power[best]))
-    return optimum, floor_db
+    ripple = np.asarray(ripple, dtype=complex)[order]
+    best = int(np.argmin(np.abs(ripple)))
+    window = slice(max(best - 2, 0), min(best + 3, len(ripple)))
+    slope, offset = np.polyfit(capacitance[window], ripple[window], 1)
+    optimum = -float(np.real(offset * np.conj(slope))) / float(np.abs(slope) ** 2)
+    floor = abs(offset + slope * optimum)
+    spread = float(np.max(np.abs(np.polyval([slope, offset], capacitance[window]) - ripple[window])))
+    inside = capacitance[0] < optimum < capacitance[-1]
+    return optimum, 20.0 * math.log10(floor), slope, offset, inside, spread / abs(slope * capacitance[-1])
 
 
 def bench_cvar_sweep(folder):
-    table = read_table(folder / "cvar_sweep.txt")
-    loads = column(table, "load_a") * 1000.0
-    bank = column(table, "bank_f")
-    capacitance = column(table, "cvar_f")
-    rejection = column(table, "psr_db")
+    """Optimum C_var at each load and in each state that the staircase reached it in, and what sets it.
+
+    The gate's transimpedance to the output (a test current into VG) splits the null into the
+    capacitance that an ideal amplifier of gain 50 would need and the gain that the current
+    amplifier reaches in the circuit, from C_var's current to the current into VG. Figures of a
+    load reached from above in another state than from below carry the suffix _down.
+    """
+    sweep = read_table(folder / "cvar_sweep.txt")
+    split = read_table(folder / "cvar_split.txt")
+    gate = read_table(folder / "cvar_gate.txt")
+    if not np.array_equal(column(gate, "point"), column(split, "point")):
+        raise MeasureError("cvar_gate.txt and cvar_split.txt hold different points")
+    sweep_points = column(sweep, "point")
+    capacitance = column(sweep, "cvar_f")
+    ripple = column(sweep, "ripple")
+    omega = 2.0 * math.pi * 100e3
     figures = {}
     for load in LOADS_MA:
-        rows = np.isclose(loads, load)
-        if rows.sum() < 5:
-            raise MeasureError(f"cvar_sweep.txt has {rows.sum()} points at {load} mA")
-        optimum, floor_db = cancellation_fit(capacitance[rows], rejection[rows])
+        rows = np.where(np.isclose(column(split, "load_a") * 1000.0, load))[0]
+        if len(rows) == 0:
+            raise MeasureError(f"cvar_split.txt has no row at {load} mA")
+        for row in rows:
+            point = column(split, "point")[row]
+            swept = np.isclose(sweep_points, point)
+            if swept.sum() < 3:
+                raise MeasureError(f"cvar_sweep.txt has {swept.sum()} points at {load} mA")
+            optimum, floor_db, slope, offset, inside, bend = cancellation_fit(capacitance[swept], ripple[swept])
+            label = load_label(load) + ("_down" if column(split, "way")[row] > 0.5 else "")
+            held = detector_state([column(split, f"s{i}")[row] for i in (1, 2, 3)], column(split, "vin_dc")[row])
+            bank = float(column(split, "bank_f")[row])
+            gate_z = column(gate, "gate_z")[row]
+            gain = slope / (1j * omega * gate_z)
+            sign = float(np.sign(np.real(gain)))
+            needed = -offset / (1j * omega * gate_z) * sign
+            # the operating point can settle in another state than the staircase left behind
+            figures[f"state_{label}"] = held
+            figures[f"state_reached_{label}"] = round(float(column(split, "asked")[row]))
+            figures[f"cvar_opt_{label}_ff"] = optimum * 1e15
+            figures[f"null_inside_{label}"] = 1.0 if inside else 0.0
+            figures[f"fit_bend_{label}"] = bend
+            figures[f"psr_floor_{label}_db"] = floor_db
+            figures[f"cvar_bank_{label}_ff"] = bank * 1e15
+            figures[f"bank_over_opt_{label}"] = bank / optimum
+            figures[f"gain_{label}"] = float(np.abs(gain)) * sign
+            figures[f"gain_phase_{label}_deg"] = float(np.degrees(np.angle(gain * sign)))
+            figures[f"comp_over_50_{label}_ff"] = float(np.real(needed)) / 50.0 * 1e15
+            figures[f"comp_quad_over_50_{label}_ff"] = float(np.imag(needed)) / 50.0 * 1e15
+            figures[f"cap_ripple_{label}_pct"] = 100.0 * float(np.abs(column(split, "cap_ripple")[row]))
+            figures[f"vg_ripple_{label}"] = float(np.abs(column(split, "vg_ripple")[row]))
+            figures[f"vg_{label}_v"] = float(column(split, "vg_dc")[row])
+            if "cap_ripple" in sweep:
+                # CAP's own ripple with no C_var, and CAP's ripple per unit of C_var current
+                cap_slope, cap_offset = np.polyfit(capacitance[swept], column(sweep, "cap_ripple")[swept], 1)
+                figures[f"cap_own_ripple_{label}_pct"] = 100.0 * float(np.abs(cap_offset))
+                figures[f"cap_zin_{label}_mohm"] = float(np.abs(cap_slope)) / omega / 1e6
+    return figures
+
+
+def bench_cvar_need(folder):
+    """Current needed at the gate for a null with the current amplifier's output cut, over 50."""
+    level = read_table(folder / "need_level.txt")
+    gate = read_table(folder / "need_gate.txt")
+    ripple = read_table(folder / "need_ripple.txt")
+    omega = 2.0 * math.pi * 100e3
+    figures = {}
+    for row, load in enumerate(column(level, "load_a") * 1000.0):
         label = load_label(load)
-        figures[f"cvar_opt_{label}_ff"] = optimum * 1e15
-        figures[f"psr_floor_{label}_db"] = floor_db
-        figures[f"cvar_bank_{label}_ff"] = float(bank[rows][0]) * 1e15
-        figures[f"bank_over_opt_{label}"] = float(bank[rows][0]) / optimum
+        needed = -column(ripple, "ripple")[row] / (1j * omega * column(gate, "gate_z")[row])
+        figures[f"bypass_need_over_50_{label}_ff"] = float(np.real(needed)) / 50.0 * 1e15
+        figures[f"bypass_need_quad_over_50_{label}_ff"] = float(np.imag(needed)) / 50.0 * 1e15
+        figures[f"bypass_psr_{label}_db"] = 20.0 * math.log10(abs(column(ripple, "ripple")[row]))
+        figures[f"bypass_cap_ripple_{label}_pct"] = 100.0 * float(np.abs(column(ripple, "cap_ripple")[row]))
+        figures[f"vg_{label}_v"] = float(column(level, "vg_dc")[row])
+        figures[f"vtrig_{label}_v"] = float(column(level, "vtrig_dc")[row])
+        figures[f"vg_over_vtrig_{label}_mv"] = 1000.0 * float(column(level, "vg_dc")[row] - column(level, "vtrig_dc")[row])
+        figures[f"cap_{label}_v"] = float(column(level, "cap_dc")[row])
     return figures
 
 
 BENCHES = {
     "dc": bench_dc, "line": bench_line, "loop": bench_loop, "tge": bench_tge,
     "psr": bench_psr, "startup": bench_startup, "step": bench_step, "iq": bench_iq,
-    "cvar_sweep": bench_cvar_sweep, "modes": bench_modes,
+    "cvar_sweep": bench_cvar_sweep, "cvar_need": bench_cvar_need, "modes": bench_modes,
 }
 
 

@@ -307,28 +307,54 @@ def test_command_line_fails_without_a_folder(capsys):
     assert measure.main(["measure.py", "nobench"]) == 2
 
 
-def ripple_db(capacitance, optimum, slope, quadrature):
-    return 10 * np.log10((slope * (capacitance - optimum)) ** 2 + quadrature ** 2)
+def ripple(capacitance, optimum, slope, quadrature):
+    return slope * (capacitance - optimum) + 1j * quadrature
 
 
 def test_cancellation_fit_finds_a_known_null():
     capacitance = np.array([8, 12, 16, 18, 20, 22, 25, 32, 40]) * 1e-15
-    rejection = ripple_db(capacitance, 19.3e-15, 1e12, 2e-3)
-    optimum, floor_db = measure.cancellation_fit(capacitance, rejection)
+    optimum, floor_db, *_, inside, bend = measure.cancellation_fit(capacitance, ripple(capacitance, 19.3e-15, 1e12, 2e-3))
     assert optimum == pytest.approx(19.3e-15, rel=0.01)
     assert floor_db == pytest.approx(20 * math.log10(2e-3), abs=0.3)
+    assert inside and bend < 1e-9
 
 
 def test_cancellation_fit_ignores_the_order_of_points():
     capacitance = np.array([40, 8, 22, 16, 25, 12, 20, 18, 32]) * 1e-15
-    rejection = ripple_db(capacitance, 19.3e-15, 1e12, 2e-3)
-    assert measure.cancellation_fit(capacitance, rejection)[0] == pytest.approx(19.3e-15, rel=0.01)
+    assert measure.cancellation_fit(capacitance, ripple(capacitance, 19.3e-15, 1e12, 2e-3))[0] == pytest.approx(19.3e-15, rel=0.01)
 
 
-def test_cancellation_fit_fails_when_the_null_is_off_the_sweep():
+def test_cancellation_fit_marks_a_null_off_the_sweep():
     capacitance = np.array([8, 12, 16, 18]) * 1e-15
-    with pytest.raises(measure.MeasureError):
-        measure.cancellation_fit(capacitance, ripple_db(capacitance, 30e-15, 1e12, 2e-3))
+    optimum, *_, inside, _ = measure.cancellation_fit(capacitance, ripple(capacitance, 30e-15, 1e12, 2e-3))
+    assert optimum == pytest.approx(30e-15, rel=0.01)
+    assert not inside
+
+
+def test_cvar_sweep_splits_the_null_into_gain_and_need(tmp_path):
+    omega = 2 * math.pi * 100e3
+    gate_z, gain, needed = 2e5 * np.exp(-0.4j), 48.0 * np.exp(0.02j), 1.1e-12 + 0.05e-12j
+    targets = np.array([6, 10, 14, 18, 22, 25, 28, 32, 40]) * 1e-15
+    rows, split, gate = [], [], []
+    for point, (load, way, state) in enumerate([(0.1e-3, 0, 0), (1e-3, 0, 0), (10e-3, 0, 0), (20e-3, 0, 1), (20e-3, 1, 2)]):
+        line = 1j * omega * gate_z * (gain * targets - needed)
+        rows += [[point, c, 20 * np.log10(abs(v)), v.real, v.imag] for c, v in zip(targets, line)]
+        offset = -1j * omega * gate_z * needed
+        switches = [1.8 if state > i else 0.0 for i in range(3)]
+        split.append([point, load, way, state, 24e-15, 1.8, 1.0, 1.2, *switches,
+                      offset.real, offset.imag, 0.01, 0.0, 0.9, 0.0])
+        gate.append([point, gate_z.real, gate_z.imag])
+    write_table(tmp_path / "cvar_sweep.txt", ["point", "cvar_f", "psr_db", "ripple", "ripple"], np.array(rows))
+    write_table(tmp_path / "cvar_split.txt", ["point", "load_a", "way", "asked", "bank_f", "vin_dc", "vg_dc", "vout_dc",
+                                              "s1", "s2", "s3", "ripple", "ripple",
+                                              "cap_ripple", "cap_ripple", "vg_ripple", "vg_ripple"], np.array(split))
+    write_table(tmp_path / "cvar_gate.txt", ["point", "gate_z", "gate_z"], np.array(gate))
+    figures = measure.bench_cvar_sweep(tmp_path)
+    assert figures["gain_1ma"] == pytest.approx(48.0, rel=1e-6)
+    assert figures["gain_phase_1ma_deg"] == pytest.approx(math.degrees(0.02), abs=1e-6)
+    assert figures["comp_over_50_1ma_ff"] == pytest.approx(22.0, rel=1e-6)
+    assert figures["cvar_opt_1ma_ff"] == pytest.approx(1e15 * (needed / gain).real, rel=0.01)
+    assert figures["state_20ma"] == 1 and figures["state_20ma_down"] == 2
 
 
 def write_loop_runs(folder, margins_by_run):
