@@ -110,7 +110,44 @@ With the deselected plates held at CREF each detector step now moves VOUT by abo
 | tt, 1.8 V | 22.6 fF (bank 26.5) | 22.8 fF (26.5) | 24.3 fF (26.5) | 26.8 fF (26.5) |
 | ss_cold, 1.62 V | 50 fF or more (23.4) | 50 fF or more (23.4) | 50 fF or more (23.4) | above 36 fF (39.8), the run stopped at 36 fF with no operating point |
 
-At tt the base state is 17 % above the null at light load and on it at 20 mA, where the detector still holds state 0, so one base of about 10 units would serve tt from 0.1 to 20 mA. At ss_cold the null lies at twice the tt value or more at every load while the detector still holds state 0, so the current amplifier's injection needs about twice the C_var there; the null at -54 to -58 dB shows that the cancellation itself still works. The present states and thresholds cannot serve both corners, and what moves the optimum at ss_cold has not been found yet; the detector holds state 0 at both corners from 0.1 to 10 mA. The sweeps at ss_hot and ff_hot and at 1.62 and 1.98 V were not run in this session; the enhancer rows stay open.
+At tt the base state is 17 % above the null at light load and on it at 20 mA, where the detector still holds state 0, so one base of about 10 units would serve tt from 0.1 to 20 mA. At ss_cold the null lies at twice the tt value or more at every load while the detector still holds state 0, so the current amplifier's injection needs about twice the C_var there; the null at -54 to -58 dB shows that the cancellation itself still works. The present states and thresholds cannot serve both corners; the detector holds state 0 at both corners from 0.1 to 10 mA. These runs simulated `cac_core` from its schematic. The sweep with both drawn cells at every corner, and the cause of the ss_cold optimum, are in the next section.
+
+## C_var states with both drawn cells
+
+These runs simulate `cvar_bank` and `cac_core` from their extractions and the other blocks from their schematics, each at its corner's own supply (tt 1.8 V, ss_cold and ss_hot 1.62 V, ff_hot 1.98 V). `signoff sim signoff/ldo.toml cvar_sweep --corner C --samples 0` reaches each load on the staircase of `psr`, holds the state reached in the operating point, and fits the null from the complex ripple at three values of the sweep capacitor (the ripple is linear in C_var to within 1e-4 at every point but one). A test current into VG splits the null into the current needed at the gate (given over 50, as the C_var an ideal amplifier would need) and the gain that the current amplifier reaches in the circuit, from the current through C_var to the current into VG. The runs took 15.6, 21.1, 25.5 and 5.4 minutes at tt, ss_cold, ss_hot and ff_hot.
+
+| corner | load (mA) | state held | bank (fF) | optimum (fF) | floor (dB) | gain | needed over 50 (fF) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.1 | 0 | 26.5 | 27.7 | -44.3 | 48.6 | 27.7 |
+| tt | 1 | 0 | 26.5 | 27.9 | -44.5 | 48.6 | 27.8 |
+| tt | 10 | 0 | 26.5 | 29.3 | -44.6 | 48.5 | 29.2 |
+| tt | 20 | 0 | 26.5 | 31.8 | -44.5 | 48.5 | 31.5 |
+| ss_cold | 0.1 | 0 | 23.4 | 59.9 | -76.5 | 39.2 | 46.7 |
+| ss_cold | 1 | 0 | 23.4 | 60.2 | -75.7 | 39.2 | 46.9 |
+| ss_cold | 10 | 0 | 23.4 | 64.6 | -64.3 | 39.1 | 50.2 |
+| ss_cold | 20 | 1 | 39.7 | 72.6 | -65.7 | 39.1 | 56.4 |
+| ss_hot | 0.1 | 0 | 25.0 | 28.5 | -38.1 | 47.8 | 28.4 |
+| ss_hot | 1 | 0 | 25.0 | 28.8 | -38.2 | 47.8 | 28.7 |
+| ss_hot | 10 | 1 | 42.1 | 34.9 | -37.4 | 47.7 | 34.5 |
+| ss_hot | 20 | 2 reached, 3 held | 62.4 | 52.7 | -36.2 | not valid | not valid |
+| ff_hot | 0.1 | 0 | 29.3 | 28.6 | -40.8 | 49.1 | 29.0 |
+| ff_hot | 1 | 0 | 29.3 | 28.4 | -41.0 | 49.1 | 28.8 |
+| ff_hot | 10 | 0 | 29.3 | 29.2 | -41.1 | 49.0 | 29.5 |
+| ff_hot | 20 | 0 | 29.3 | 30.5 | -40.9 | 49.0 | 30.9 |
+
+At ss_hot and 20 mA the staircase left state 2 and the operating point settled in state 3, and its three ripple values are not on a line (a bend of 6 %), so the detector is taken to have settled differently in the three ac runs and the point is not valid. At ss_cold, 10 mA reached from above left state 1, and the operating point settled in state 0 again. The points at 1.62 and 1.98 V off the corners' own supplies were not run: the operating-point guesses exist only at each corner's supply, and earlier runs there fell back to stepping for more than 12 minutes a point.
+
+The bank sits within 5 % of the optimum at tt and ff_hot from 0.1 to 10 mA, and within 13 % at ss_hot up to 1 mA. There the improvement is held by the floor and not by C_var. The floor is the ripple left in quadrature with the injected current, and it comes mostly from the current amplifier. The current needed at VG carries a quadrature part of 3.8 fF over 50 at tt with the enhancer active against -1.3 fF with its output cut, and the amplifier lags by 7.0 degrees at tt, 9.4 at ss_hot and 8.4 at ff_hot at 100 kHz (the plan asks for under 3). Even at the exact optimum the improvement at tt would be 4.1 dB at 1 mA (bypassed -40.4 dB against a floor of -44.5 dB).
+
+`signoff sim signoff/ldo.toml cvar_need --corner C --samples 0` gives the current needed at VG with BYP high, at 1 and 20 mA, and the detector's levels with the enhancer active:
+
+| corner | needed over 50, output cut, 1 and 20 mA (fF) | bypassed rejection, 1 and 20 mA (dB) | VG less VTRIG, 1 and 20 mA (mV) |
+|---|---|---|---|
+| tt | 18.5, 22.3 | -40.4, -38.4 | 527, 177 |
+| ss_cold | 17.4, 28.1 | -38.8, -34.9 | 358, 20 |
+| ss_hot | 18.9, 36.4 | -32.4, -26.8 | 328, -88 |
+
+The gate alone needs the same 17 to 19 fF at 1 mA at all three corners, so the pass device and its gate do not move the ss_cold optimum. The current amplifier does, as doc/failures/cvar-ss-cold-optimum.md records: at ss_cold its CAP input carries 18.5 % of the supply ripple (0.9 % at tt, 1.3 % at ss_hot, 1.0 % at ff_hot), the same with or without C_var, which cuts its gain in the circuit to 39.2, and switching its output in adds the equivalent of 29.5 fF to the current needed (9.3 fF at tt). At 1 mA VG is 358 mV above VTRIG at ss_cold and 177 mV above it at tt and 20 mA, so no threshold can give ss_cold at 1 mA a larger state than tt at 20 mA. The C_var counts (base 12, sections 5, 7 and 9) and the thresholds were left as they were: the sweep gives no set of states 1.35 to 1.4 apart that lifts a missed row, as doc/failures/cvar-states-not-changed.md sets out.
 
 ## Crossings
 
