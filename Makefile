@@ -82,7 +82,7 @@ crossings: netlists
 	signoff sim tb/crossings.toml startup ea_transfer tge cac_gain cvar_steps --corner $(CROSSINGS) --out $(REVIEW)/crossings
 
 cvar-sweep: netlists
-	$(SIM) cvar_sweep --corner tt,ss_cold,ss_hot --at vdd=1.62,1.8,1.98 --out $(REVIEW)/cvar_sweep
+	$(SIM) cvar_sweep cvar_need --corner tt,ss_cold,ss_hot,ff_hot --out $(REVIEW)/cvar_sweep
 
 review-r1: netlists
 	$(SIM) step --corner tt --out $(REVIEW)/r1

@@ -285,7 +285,7 @@ N 1060 830 1060 850 {lab=HYS2}
 C {lab_pin.sym} 1060 850 0 0 {name=l115 sig_type=std_logic lab=HYS2}
 N 1060 800 1080 800 {lab=VSS}
 C {lab_pin.sym} 1080 800 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 800 0 0 {name=dp33_a1 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 800 0 0 {name=dp33_a1 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1320 830 1320 850 {lab=DP33A}
 C {lab_pin.sym} 1320 850 0 0 {name=l117 sig_type=std_logic lab=DP33A}
 N 1280 800 1260 800 {lab=VTRIG}
@@ -294,8 +294,8 @@ N 1320 770 1320 750 {lab=CS}
 C {lab_pin.sym} 1320 750 0 0 {name=l119 sig_type=std_logic lab=CS}
 N 1320 800 1340 800 {lab=VIN}
 C {lab_pin.sym} 1340 800 0 1 {name=l120 sig_type=std_logic lab=VIN}
-T {comparator 3, three cells and a half cell of four units, each 0.6u wide, against two cells, k = 1.87, so that 20 mA at ss_hot stays below it} 1260 862 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=dp33_a2 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {comparator 3, three cells and a half cell of four units, each 5u long, against two cells, k = 1.87, so that 20 mA at ss_hot stays below it} 1260 862 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=dp33_a2 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 1030 20 1050 {lab=CMP3}
 C {lab_pin.sym} 20 1050 0 0 {name=l121 sig_type=std_logic lab=CMP3}
 N -20 1000 -40 1000 {lab=VTRIG}
@@ -304,7 +304,7 @@ N 20 970 20 950 {lab=DP33A}
 C {lab_pin.sym} 20 950 0 0 {name=l123 sig_type=std_logic lab=DP33A}
 N 20 1000 40 1000 {lab=VIN}
 C {lab_pin.sym} 40 1000 0 1 {name=l124 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1000 0 0 {name=dp33_b1 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1000 0 0 {name=dp33_b1 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 280 1030 280 1050 {lab=DP33B}
 C {lab_pin.sym} 280 1050 0 0 {name=l125 sig_type=std_logic lab=DP33B}
 N 240 1000 220 1000 {lab=VTRIG}
@@ -313,7 +313,7 @@ N 280 970 280 950 {lab=CS}
 C {lab_pin.sym} 280 950 0 0 {name=l127 sig_type=std_logic lab=CS}
 N 280 1000 300 1000 {lab=VIN}
 C {lab_pin.sym} 300 1000 0 1 {name=l128 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1000 0 0 {name=dp33_b2 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1000 0 0 {name=dp33_b2 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 540 1030 540 1050 {lab=CMP3}
 C {lab_pin.sym} 540 1050 0 0 {name=l129 sig_type=std_logic lab=CMP3}
 N 500 1000 480 1000 {lab=VTRIG}
@@ -322,7 +322,7 @@ N 540 970 540 950 {lab=DP33B}
 C {lab_pin.sym} 540 950 0 0 {name=l131 sig_type=std_logic lab=DP33B}
 N 540 1000 560 1000 {lab=VIN}
 C {lab_pin.sym} 560 1000 0 1 {name=l132 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 1000 0 0 {name=dp33_c1 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1000 0 0 {name=dp33_c1 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 800 1030 800 1050 {lab=DP33C}
 C {lab_pin.sym} 800 1050 0 0 {name=l133 sig_type=std_logic lab=DP33C}
 N 760 1000 740 1000 {lab=VTRIG}
@@ -331,7 +331,7 @@ N 800 970 800 950 {lab=CS}
 C {lab_pin.sym} 800 950 0 0 {name=l135 sig_type=std_logic lab=CS}
 N 800 1000 820 1000 {lab=VIN}
 C {lab_pin.sym} 820 1000 0 1 {name=l136 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1000 0 0 {name=dp33_c2 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1000 0 0 {name=dp33_c2 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1060 1030 1060 1050 {lab=CMP3}
 C {lab_pin.sym} 1060 1050 0 0 {name=l137 sig_type=std_logic lab=CMP3}
 N 1020 1000 1000 1000 {lab=VTRIG}
@@ -340,7 +340,7 @@ N 1060 970 1060 950 {lab=DP33C}
 C {lab_pin.sym} 1060 950 0 0 {name=l139 sig_type=std_logic lab=DP33C}
 N 1060 1000 1080 1000 {lab=VIN}
 C {lab_pin.sym} 1080 1000 0 1 {name=l140 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1000 0 0 {name=dp33_h1 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1000 0 0 {name=dp33_h1 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1320 1030 1320 1050 {lab=DP33H1}
 C {lab_pin.sym} 1320 1050 0 0 {name=l141 sig_type=std_logic lab=DP33H1}
 N 1280 1000 1260 1000 {lab=VTRIG}
@@ -349,7 +349,7 @@ N 1320 970 1320 950 {lab=CS}
 C {lab_pin.sym} 1320 950 0 0 {name=l143 sig_type=std_logic lab=CS}
 N 1320 1000 1340 1000 {lab=VIN}
 C {lab_pin.sym} 1340 1000 0 1 {name=l144 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=dp33_h2 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=dp33_h2 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 1230 20 1250 {lab=DP33H2}
 C {lab_pin.sym} 20 1250 0 0 {name=l145 sig_type=std_logic lab=DP33H2}
 N -20 1200 -40 1200 {lab=VTRIG}
@@ -358,7 +358,7 @@ N 20 1170 20 1150 {lab=DP33H1}
 C {lab_pin.sym} 20 1150 0 0 {name=l147 sig_type=std_logic lab=DP33H1}
 N 20 1200 40 1200 {lab=VIN}
 C {lab_pin.sym} 40 1200 0 1 {name=l148 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1200 0 0 {name=dp33_h3 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1200 0 0 {name=dp33_h3 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 280 1230 280 1250 {lab=DP33H3}
 C {lab_pin.sym} 280 1250 0 0 {name=l149 sig_type=std_logic lab=DP33H3}
 N 240 1200 220 1200 {lab=VTRIG}
@@ -367,7 +367,7 @@ N 280 1170 280 1150 {lab=DP33H2}
 C {lab_pin.sym} 280 1150 0 0 {name=l151 sig_type=std_logic lab=DP33H2}
 N 280 1200 300 1200 {lab=VIN}
 C {lab_pin.sym} 300 1200 0 1 {name=l152 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1200 0 0 {name=dp33_h4 l=10u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1200 0 0 {name=dp33_h4 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 540 1230 540 1250 {lab=CMP3}
 C {lab_pin.sym} 540 1250 0 0 {name=l153 sig_type=std_logic lab=CMP3}
 N 500 1200 480 1200 {lab=VTRIG}

@@ -1,6 +1,6 @@
-# No new C_var states or thresholds lift a missed enhancer row
+# No new C_var states or lower thresholds lift a missed enhancer row
 
-The sweep with both drawn cells (doc/design-runs.md, 'C_var states with both drawn cells') was meant to set the base, the three sections and the three thresholds. Four changes were weighed against its figures. None was simulated, because each is shown by the sweep to miss or to break another row, and the bank keeps its base of 12 units and sections of 5, 7 and 9.
+The sweep with both drawn cells (doc/design-runs.md, 'C_var states with both drawn cells') was meant to set the base, the three sections and the three thresholds. Four changes were weighed against its figures. None was simulated, because each is shown by the sweep to miss or to break another row, and the bank keeps its base of 12 units and sections of 5, 7 and 9. The one change made, a higher third threshold, is in doc/failures/ss-hot-third-state.md.
 
 | change | what the sweep gives | result |
 |---|---|---|
