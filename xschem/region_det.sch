@@ -294,7 +294,7 @@ N 1320 770 1320 750 {lab=CS}
 C {lab_pin.sym} 1320 750 0 0 {name=l119 sig_type=std_logic lab=CS}
 N 1320 800 1340 800 {lab=VIN}
 C {lab_pin.sym} 1340 800 0 1 {name=l120 sig_type=std_logic lab=VIN}
-T {comparator 3, three cells and a half cell of four units, each 5u long, against two cells, k = 1.87, so that 20 mA at ss_hot stays below it} 1260 862 0 0 0.15 0.15 {}
+T {comparator 3, three cells and a half cell of four units, each 5u long, against two cells, k = 1.87, so that 20 mA at ss_hot does not trip it} 1260 862 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=dp33_a2 l=5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 1030 20 1050 {lab=CMP3}
 C {lab_pin.sym} 20 1050 0 0 {name=l121 sig_type=std_logic lab=CMP3}

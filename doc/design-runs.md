@@ -149,7 +149,7 @@ The bank sits within 5 % of the optimum at tt and ff_hot from 0.1 to 10 mA, and 
 
 The gate alone needs the same 17 to 19 fF at 1 mA at all three corners, so the pass device and its gate do not move the ss_cold optimum. The current amplifier does, as doc/failures/cvar-ss-cold-optimum.md records: at ss_cold its CAP input carries 18.5 % of the supply ripple (0.9 % at tt, 1.3 % at ss_hot, 1.0 % at ff_hot), the same with or without C_var, which cuts its gain in the circuit to 39.2, and switching its output in adds the equivalent of 29.5 fF to the current needed (9.3 fF at tt). At 1 mA VG is 358 mV above VTRIG at ss_cold and 177 mV above it at tt and 20 mA, so no threshold can give ss_cold at 1 mA a larger state than tt at 20 mA. The C_var counts (base 12, sections 5, 7 and 9) and the first two thresholds were left as they were: the sweep gives no set of states 1.35 to 1.4 apart that lifts a missed row, as doc/failures/cvar-states-not-changed.md sets out.
 
-`psr` at ss_hot then held state 3 at 20 mA from every side, with -24.5 dB of rejection against -26.8 dB bypassed, which missed `main_psr`. The third comparator's units are now 0.6 um wide (k from 1.32 to 1.87), and 20 mA at ss_hot holds state 2 (doc/failures/ss-hot-third-state.md). `signoff sim signoff/ldo.toml psr --corner C --samples 0` with both drawn cells, improvement at 0.1, 1, 10 and 20 mA, states held at 1, 10 and 20 mA, and the worst active rejection:
+`psr` at ss_hot then held state 3 at 20 mA from every side, with -24.5 dB of rejection against -26.8 dB bypassed, which missed `main_psr`. The third comparator's units are now 5 um long instead of 10 um (k from 1.32 to 1.87), and 20 mA at ss_hot holds state 2 (doc/failures/ss-hot-third-state.md, which also records the wider units that were tried first). `signoff sim signoff/ldo.toml psr --corner C --samples 0` with both drawn cells, improvement at 0.1, 1, 10 and 20 mA, states held at 1, 10 and 20 mA, and the worst active rejection:
 
 | corner | improvement (dB) | states | worst rejection (dB) | detector |
 |---|---|---|---|---|
@@ -157,10 +157,11 @@ The gate alone needs the same 17 to 19 fF at 1 mA at all three corners, so the p
 | ss_cold | -5.2, -5.0, -4.2, 0.2 | 0, 0, 1 | -33.1 | first cut |
 | ss_hot | 5.1, 5.3, 5.8, -2.3 | 0, 1, 3 | -24.5 | first cut |
 | ss_hot | 5.1, 5.3, 5.8, 5.7 | 0, 1, 2 | -32.5 | third threshold raised |
+| ff_hot | 3.2, 3.2, 3.7, 4.0 | 0, 0, 0 | -40.9 | third threshold raised |
 
-`main_psr` is met at tt, ss_cold and ss_hot, and every `enhancer_*` row is missed at those corners. The earlier figures at tt (8.0, 12.0 and 16.3 dB, section 'Drawn bank') simulated `cac_core` from its schematic and the bias block before its last cut. Which of the two lowered the floor was not run.
+`main_psr` is met at every corner, and every `enhancer_*` row is missed at every corner. The runs at tt and ss_cold with the shorter units had not finished when this was written, so those two rows come from the first cut, in which the third comparator stayed low at every load at both corners. The earlier figures at tt (8.0, 12.0 and 16.3 dB, section 'Drawn bank') simulated `cac_core` from its schematic and the bias block before its last cut. Which of the two lowered the floor was not run.
 
-`signoff sim signoff/ldo.toml modes --corner ss_hot --samples 0` with the third threshold raised: the slow ramp makes 4 detector steps, the highest state is 2, and the worst step moves VOUT by -44.8 mV (s0 to s1 at 59.7 us; s1 to s2 -42.7 mV; the steps down 5.6 and 5.8 mV), under the 50 mV target. The same run reads 167.0 and 184.7 mV at BYP release and 87.5 mV at EN rising, which miss the target as before.
+`signoff sim signoff/ldo.toml modes --corner ss_hot --samples 0` with the third threshold raised by the wider units (the same k as the units kept, and the ramp never reaches state 3): the slow ramp makes 4 detector steps, the highest state is 2, and the worst step moves VOUT by -44.8 mV (s0 to s1 at 59.7 us; s1 to s2 -42.7 mV; the steps down 5.6 and 5.8 mV), under the 50 mV target. The same run reads 167.0 and 184.7 mV at BYP release and 87.5 mV at EN rising, which miss the target as before.
 
 ## Crossings
 
