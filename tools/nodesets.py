@@ -190,7 +190,11 @@ def settle(corner, bypass):
                         or solve(folder, op_deck, vdd, load, seed, wanted, shunt=True)
                         or solve(folder, op_deck, vdd, load, ends[load], wanted, shunt=True))
         if solved[load] is None:
-            sys.exit(f"nodesets: no operating point at {load} mA in {folder}, see its op runs")
+            # an unsolved load keeps the staircase's settled voltages, and the last load's solution
+            # where the staircase had not settled; its benches then solve from those
+            print(f"nodesets: no operating point at {load} mA in {folder}; its guesses are the staircase's settled voltages")
+            solved[load] = {**seed, **{node: value for node, value in ends[load].items() if node in wanted}}
+            continue
         seed = solved[load]
     return solved
 

@@ -163,7 +163,11 @@ N 80 470 130 470 {}
 N 80 600 100 600 {}
 N 80 630 80 900 {}
 N 80 630 100 630 {}
-N 80 900 280 900 {}
+N 80 900 150 900 {}
+N 150 900 280 900 {}
+N 130 470 150 470 {}
+N 150 470 150 530 {}
+N 150 590 150 900 {}
 N 100 170 100 200 {}
 N 100 600 100 630 {}
 N 200 200 200 400 {}
@@ -576,3 +580,5 @@ N 5500 900 5680 900 {lab=VSS}
 C {lab_wire.sym} 4830 400 0 0 {name=w20 sig_type=std_logic lab=HOLD}
 C {lab_wire.sym} 5180 400 0 0 {name=w21 sig_type=std_logic lab=WAIT}
 C {lab_wire.sym} 5420 450 0 0 {name=w22 sig_type=std_logic lab=ONQ}
+C {sg13g2_pr/cap_cmim.sym} 150 560 0 0 {name=cenb model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+T {50 fF: holds ENB against the switches' kicks while the supply ramps} 170 760 0 0 0.17 0.17 {}
