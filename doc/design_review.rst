@@ -15,7 +15,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R1
      - A 0.1 to 20 mA step in 500 ns drains 100 pF within about 32 ns, before a class-AB output with a small rest current has moved the gate.
      - blocks ``undershoot``
-     - 6 uA of fixed rest current in each output branch, Cc on the ground-referred output cascode, feedforward capacitor on the divider. The first cut still undershoots by 238 mV at tt, so the row stays open.
+     - 6 uA of fixed rest current in each output branch, Cc on the ground-referred output cascode, feedforward capacitor on the divider, and a bounded-charge one-shot pull-down in ``ldo_ea``. ``step`` reads 155, 139, 192 and 189 mV at tt, ss_cold, ss_hot and ff_hot (doc/design-runs.md, section One-shot pull-down and Cc buffer), so the row is met; the 170 mV target of the design is missed at ss_hot and ff_hot.
      - row ``undershoot``; ``make review-r1`` (undershoot, peak gate sink, time at which the supply current meets the load)
    * - R2
      - Cc into a follower-driven common-gate node loses its lead, and on the other node makes a right-half-plane zero.
@@ -90,7 +90,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R15
      - Releasing BYP at 20 mA at ss_hot throws VOUT from 1.192 to 1.429 V, because bypass drains CAP and the amplifier recharges C_var through its gain.
      - a mode change that no row saw
-     - Open with the current amplifier: stage 1 and its TGE loop are to stay biased in bypass. The ``modes`` bench now measures it: 123 to 129 mV at tt.
+     - Open. Bypass still turns the whole current amplifier off, and releasing it throws VOUT up by 180 to 187 mV at tt with the drawn cell. A cut that keeps stage 1 biased and cuts the output with transmission gates into VG gave 20 mV at BYP release and 36 mV at EN rising at tt on the schematic, but ``psr`` then found no operating point, so it was not taken. The bias block's BYPQ holds the output cut for about 5.5 us after EN, so that the start-up itself no longer overshoots (doc/failures/start-up-cap-recharge.md).
      - ``make modes`` (BYP both ways at 1 and 20 mA, EN both ways at 20 mA, a slow load ramp)
    * - R16
      - Each detector step at constant load dips VOUT by 48 to 73 mV, because a deselected plate sits at VIN.
@@ -100,12 +100,12 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R17
      - The phase margin falls to 44.4 degrees at 3 mA at ss_cold, between the loads benched.
      - blocks ``phase_margin``
-     - ``loop`` runs 0.1, 0.3, 1, 2, 3, 5, 10 and 20 mA, active and bypassed. A series resistor with Cc made it worse (doc/failures/cc-series-resistor.md); a 10 uA Cc buffer and Cc of 3.5 pF give 48.0 degrees at tt and 47.2 at ss_cold.
+     - ``loop`` runs 0.1, 0.3, 1, 2, 3, 5, 10 and 20 mA, active and bypassed. A series resistor with Cc made it worse (doc/failures/cc-series-resistor.md); a 15 uA Cc buffer and Cc of 3.5 pF give 48.7 degrees at tt, 52.7 at ss_cold and 46.8 at ff_hot where ``loop`` found its operating points (doc/failures/phase-margin-ff-hot-light-load.md).
      - row ``phase_margin``
    * - R18
      - The undershoot is capped by the class-AB range of the input stage; VGN falls under the cascode bias.
      - blocks ``undershoot``
-     - Cascode bias raised (VGN at 0.47 V or more during a step) and an auxiliary sink with bounded transconductance; still 201 mV at tt with Cc at 3.5 pF. The bounded-charge one-shot is next.
+     - Cascode bias raised (VGN at 0.47 V or more during a step), an auxiliary sink with bounded transconductance (201 mV at tt, doc/failures/auxiliary-sink-too-slow.md), then a one-shot of about 28 uA for 20 ns (155 mV at tt). A 40 uA, 40 ns pulse overshot by 509 mV (doc/failures/one-shot-late-and-heavy.md).
      - row ``undershoot``; ``step`` prints overshoot, peak gate sink, the time at which the pass current meets the load and the ringing left at the end
    * - R19
      - Half of the ``dc`` samples and ``line`` at ss_cold find no operating point, and the AC benches lean on the transient fallback.
@@ -120,7 +120,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R21
      - A sharp dead zone in the auxiliary sink drifts with temperature and acts as a relay.
      - can oscillate after a step
-     - The threshold is set by rppd source resistors and the sink's slope stays at 67 to 88 uS, under twice G_m; ``step`` shows no ringing in its last microsecond.
+     - The one-shot's charge is bounded (about 20 ns, re-armed after about 500 ns) and its threshold is half its tail across 6.2 kOhm of rppd, 24.9 to 27.2 mV over the corners on a block deck; the auxiliary sink's slope stays under twice G_m. ``step`` shows no ringing in its last microsecond at any corner.
      - ``step`` (``ring_pp_mv``, ``overshoot_mv``) at every corner
    * - R22
      - A load staircase read too early catches the detector's steps.
@@ -135,5 +135,5 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R24
      - Inversion-mode C_var units sit at threshold at ss_cold and 1.62 V.
      - blocks ``enhancer_10ma`` at ss_cold
-     - Accumulation-mode units (doc/failures/cvar-accumulation-units.md). The drawn bank's states are 1.33 apart or more at every corner after extraction. The sweep with the extracted bank puts the null near 22 to 27 fF at tt but at 50 fF or more at ss_cold (doc/design-runs.md, section Drawn bank), so the states and thresholds are not reset yet and the enhancer rows miss at ss_cold.
+     - Accumulation-mode units (doc/failures/cvar-accumulation-units.md). The drawn bank's states are 1.33 apart or more at every corner after extraction. With both drawn cells the sweep puts the null at 28 to 35 fF at tt, ss_hot and ff_hot, where the bank already sits, and at 60 to 73 fF at ss_cold, where the current amplifier's CAP carries 18.5 % of the supply ripple (doc/failures/cvar-ss-cold-optimum.md). The states were kept and the third threshold raised (doc/failures/ss-hot-third-state.md); the enhancer rows miss at every corner, held by the current amplifier's phase lag and supply coupling, after three recorded attempts.
      - row ``cvar_steps`` of signoff/cvar_bank.toml; ``make cvar-sweep``

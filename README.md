@@ -47,8 +47,8 @@ The output error's spread is the current amplifier's class-A output (R14), which
 | cell | view | function |
 |---|---|---|
 | `ldo` | spice/ldo.spice | top level, wire loads, loop probe at the pass gate |
-| `ldo_bias` | xschem | beta multiplier (rppd) with start-up, a threshold-referred branch, EN power-down, three 1 uA sinks |
-| `ldo_ea` | xschem | push-pull error amplifier with a cross-coupled common-gate input and class-AB tails, rest currents at VG set by a replica of the output stack, Cc of 3.5 pF into the pull-down cascode, an auxiliary pull-down with an rppd-defined threshold |
+| `ldo_bias` | xschem | beta multiplier (rppd) with start-up, a threshold-referred branch, EN power-down, three 1 uA sinks, and BYPQ, which holds the current amplifier's output cut for a few microseconds after EN |
+| `ldo_ea` | xschem | push-pull error amplifier with a cross-coupled common-gate input and class-AB tails, rest currents at VG set by a replica of the output stack, Cc of 3.5 pF into the pull-down cascode with a 15 uA buffer, an auxiliary sink, and a bounded-charge one-shot pull-down (about 28 uA for 20 ns once VFB is 25 mV low, set by rppd, re-armed after about 500 ns) |
 | `ldo_pass` | xschem | 3.6 mm PMOS pass device, rhigh divider, feedforward MIM |
 | `cac` | spice/cac.spice | current amplifier with its loop-break probe |
 | `cac_core` | xschem, drawn (layout/cac_core.tcl) | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica that cancels the DC, and CREF, a copy of the input level for the C_var bank |
@@ -56,7 +56,7 @@ The output error's spread is the current amplifier's class-A output (R14), which
 | `cvar_switch` | xschem | one section's switch: a transmission gate to CAP and one to CREF, driven break-before-make by two cross-coupled NOR gates with two-inverter delays |
 | `region_det` | xschem | V_TRIG replica, three ratioed comparators with hysteresis, gated output drivers |
 
-The ports are those of the architecture, except that `cac_core` gives CREF to `cvar_bank` (ports VIN CAP CREF S1 S2 S3 VSS), because a deselected plate must sit at CAP's level and only the current amplifier knows it. The xschem netlists are built by `make netlists` into build/netlist and are never committed. `ldo_ea`, `cvar_bank` and `cvar_switch` are drawn as schematics to read; `cac_core`, `ldo_bias`, `ldo_pass` and `region_det` are still placed as grids of devices and will be redrawn.
+The ports are those of the architecture, except that `cac_core` gives CREF to `cvar_bank` (ports VIN CAP CREF S1 S2 S3 VSS), because a deselected plate must sit at CAP's level and only the current amplifier knows it, and that `ldo_bias` takes BYP and gives the current amplifier BYPQ (ports VIN VSS EN IB_EA IB_CAC IB_DET BYP BYPQ), because the hold after EN is timed from the reference current. The xschem netlists are built by `make netlists` into build/netlist and are never committed. `ldo_bias`, `ldo_ea`, `ldo_pass`, `cvar_bank` and `cvar_switch` are drawn as schematics to read; `cac_core` and `region_det` are still placed as grids of devices and will be redrawn.
 
 ## Use
 

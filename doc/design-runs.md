@@ -207,3 +207,9 @@ The undershoot row (200 mV) is met at every corner. The design target of 170 mV 
 The ss_cold run was made with `-D netlist=build/exp/fin4/netlist --out build/exp/fin4/loop_ss_cold`, a netlist that equals the committed one device for device. Every margin read at tt and ff_hot comes from an operating point that Newton's method found, and the loads read at ff_hot cover the light-load point that held the row (44.5 degrees before). The rest of the margins were 58 degrees or more at ff_hot and 55.6 or more at tt. Neither run gives the row a figure, because `loop` stops counting once one operating point fails. The new nodes of the one-shot have no guesses in build/nodeset.inc, which was made before them, and tb/loop.sp now guesses only the comparator output and the pulse, so the guesses must be rebuilt (`make netlists`) before `loop` is trusted at every corner. Before the change the worst margins were 48.0, 47.2, 49.1 and 44.5 degrees.
 
 `signoff sim signoff/ldo.toml dc --corner tt --samples 0` reads 5.10, 4.87, 4.46 and 4.25 mV at 0.1, 1, 10 and 20 mA, against 4.95, 4.79, 4.49 and 4.33 mV before the change. The settled level after `step` moved by -0.05 mV at tt, +0.7 mV at ff_hot and +2.2 mV at ss_hot, because the trim of the pull-down rest source holds at tt only. `tge` at tt, which contains no error amplifier, reads 72.9 degrees in its worst state (S3) with the drawn current amplifier from extraction. The ground current was not rerun. The one-shot adds about 10.5 uA at rest (tail 8, second stage 0.5, sink bias 2) and the Cc buffer and its replica about 6 uA, so about 73 uA is expected at tt against the 80 uA row.
+
+## Start-up hold
+
+`tb/review/bias_edges.sp` (bias block alone, tt, run by hand in build/review/bias_edges with the kit's .spiceinit), with the hold current at 90 nA: BYPQ falls 8.7 to 8.9 us into the 10 us supply ramp and 1.59 to 1.77 us after EN rises, at -20, 27 and 105 C. The hold current was then halved to 45 nA, which was not rerun on this deck.
+
+`signoff sim signoff/ldo.toml modes --corner tt --samples 0` with the 45 nA hold and both drawn cells from extraction: the start-up at 20 mA settles at 1.204 V with no overshoot, and BYPQ falls about 5.5 us after EN, where VOUT is thrown up by 175 mV, as at BYP release (180 and 187 mV at 1 and 20 mA), because bypass still turns the current amplifier off. The same bench at tt on the schematic, with a current amplifier that keeps stage 1 biased in bypass and cuts its output by transmission gates, read 36 mV at EN rising and 20 mV at BYP release at 1 mA (a copy outside main, `--schematic`); that cut was not taken, because `psr` found no operating point with it.
