@@ -55,7 +55,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R9
      - Ramps on sampled benches and faults on sampled rows take CI to 80 to 117 minutes.
      - CI time
-     - DC benches from operating points with nodesets, ramps only in ``psr``, the fault aimed at ``main_psr_tt``.
+     - DC benches from operating points with nodesets, ramps only in ``psr``, the whole-regulator fault aimed at ``startup``, a row of one unsampled bench (a divider half drawn short; the swapped-copies fault of the current amplifier no longer bites there, because the drawn cell is simulated from its layout).
      - the time of the whole CI run, in doc/design-runs.md
    * - R10
      - A deck cannot place a probe at VG inside ``ldo`` or across the TGE loop inside a drawn cell.
