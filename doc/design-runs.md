@@ -4,6 +4,8 @@ These are the runs outside CI that the design review asks for, with what each pr
 
 ## CI
 
+A clean-clone `bash .ci/run` of the circuit with the one-shot pull-down, the start-up hold and the detector's raised third threshold was started at 22:11 UTC on 8 cores. The netlists and the operating-point guesses took about 15 minutes (every load solved at every corner and mode), the 35 tests passed, `signoff run signoff/cac_core.toml` and `signoff run signoff/cvar_bank.toml` each ended SIGNOFF PASS (the bank's planted fault caught in 4 s), and 30 minutes in, the spec check of signoff/ldo.toml had run 44 of its 120 `dc` samples and was still in `psr`, so its verdict and the total time are not recorded here. `loop` now takes its operating points from ngspice's transient fallback, which makes each point several minutes long, so this CI is well over its 30-minute aim.
+
 The whole `bash .ci/run` on a clean clone of the second cut took 370 s on 8 cores: both configurations ended SIGNOFF OPEN and the planted fault was caught in 24 s. The spec check of signoff/ldo.toml took 233 s, with 120 `dc` samples from transients, `loop` at eight loads in both modes and `psr` at four corners. Before it, the first cut's run took 655 s (R9): 584 s for the spec check, with 120 `dc` samples and `psr` at four corners as the longest parts, and 50 s for the planted fault. The verdict was SIGNOFF OPEN. Measured per run, `psr` took 37 to 50 s at tt against its 60 s budget, while some `dc` mismatch samples took up to 55 s against 10 s, because their operating points fall back to stepping (see doc/failures/operating-point-guesses.md).
 
 ## C_var sweep
