@@ -1,8 +1,6 @@
 lipcaplessldo loop: phase margin by the probe at the pass gate, enhancer active and bypassed
 .include ../spice/ldo.spice
 .include ../build/nodeset.inc
-* the one-shot pull-down at rest: comparator output high, pulse low
-.nodeset v(xldo.xea.o2)={vdd} v(xldo.xea.p)=0
 .param iload=0.1m probe_v=0 probe_i=0 bypass=0
 
 xldo vin vout vref en byp 0 ldo loop_vac={probe_v} loop_iac={probe_i}

@@ -13,6 +13,8 @@ import numpy as np
 
 VOUT_NOMINAL = 1.2
 LOADS_MA = (0.1, 1.0, 10.0, 20.0)
+# angular frequency of the rejection figures, 100 kHz
+OMEGA_PSR = 2.0 * math.pi * 100e3
 
 
 class MeasureError(Exception):
@@ -439,28 +441,29 @@ def bench_cvar_sweep(folder):
     sweep_points = column(sweep, "point")
     capacitance = column(sweep, "cvar_f")
     ripple = column(sweep, "ripple")
-    omega = 2.0 * math.pi * 100e3
+    points, loads, ways, asked = (column(split, name) for name in ("point", "load_a", "way", "asked"))
+    switches = [column(split, f"s{i}") for i in (1, 2, 3)]
     figures = {}
     for load in LOADS_MA:
-        rows = np.where(np.isclose(column(split, "load_a") * 1000.0, load))[0]
+        rows = np.where(np.isclose(loads * 1000.0, load))[0]
         if len(rows) == 0:
             raise MeasureError(f"cvar_split.txt has no row at {load} mA")
         for row in rows:
-            point = column(split, "point")[row]
+            point = points[row]
             swept = np.isclose(sweep_points, point)
             if swept.sum() < 3:
                 raise MeasureError(f"cvar_sweep.txt has {swept.sum()} points at {load} mA")
             optimum, floor_db, slope, offset, inside, bend = cancellation_fit(capacitance[swept], ripple[swept])
-            label = load_label(load) + ("_down" if column(split, "way")[row] > 0.5 else "")
-            held = detector_state([column(split, f"s{i}")[row] for i in (1, 2, 3)], column(split, "vin_dc")[row])
+            label = load_label(load) + ("_down" if ways[row] > 0.5 else "")
+            held = detector_state([switch[row] for switch in switches], column(split, "vin_dc")[row])
             bank = float(column(split, "bank_f")[row])
             gate_z = column(gate, "gate_z")[row]
-            gain = slope / (1j * omega * gate_z)
+            gain = slope / (1j * OMEGA_PSR * gate_z)
             sign = float(np.sign(np.real(gain)))
-            needed = -offset / (1j * omega * gate_z) * sign
+            needed = -offset / (1j * OMEGA_PSR * gate_z) * sign
             # the operating point can settle in another state than the staircase left behind
             figures[f"state_{label}"] = held
-            figures[f"state_reached_{label}"] = round(float(column(split, "asked")[row]))
+            figures[f"state_reached_{label}"] = round(float(asked[row]))
             figures[f"cvar_opt_{label}_ff"] = optimum * 1e15
             figures[f"null_inside_{label}"] = 1.0 if inside else 0.0
             figures[f"fit_bend_{label}"] = bend
@@ -478,7 +481,7 @@ def bench_cvar_sweep(folder):
                 # CAP's own ripple with no C_var, and CAP's ripple per unit of C_var current
                 cap_slope, cap_offset = np.polyfit(capacitance[swept], column(sweep, "cap_ripple")[swept], 1)
                 figures[f"cap_own_ripple_{label}_pct"] = 100.0 * float(np.abs(cap_offset))
-                figures[f"cap_zin_{label}_mohm"] = float(np.abs(cap_slope)) / omega / 1e6
+                figures[f"cap_zin_{label}_mohm"] = float(np.abs(cap_slope)) / OMEGA_PSR / 1e6
     return figures
 
 
@@ -487,11 +490,10 @@ def bench_cvar_need(folder):
     level = read_table(folder / "need_level.txt")
     gate = read_table(folder / "need_gate.txt")
     ripple = read_table(folder / "need_ripple.txt")
-    omega = 2.0 * math.pi * 100e3
     figures = {}
     for row, load in enumerate(column(level, "load_a") * 1000.0):
         label = load_label(load)
-        needed = -column(ripple, "ripple")[row] / (1j * omega * column(gate, "gate_z")[row])
+        needed = -column(ripple, "ripple")[row] / (1j * OMEGA_PSR * column(gate, "gate_z")[row])
         figures[f"bypass_need_over_50_{label}_ff"] = float(np.real(needed)) / 50.0 * 1e15
         figures[f"bypass_need_quad_over_50_{label}_ff"] = float(np.imag(needed)) / 50.0 * 1e15
         figures[f"bypass_psr_{label}_db"] = 20.0 * math.log10(abs(column(ripple, "ripple")[row]))

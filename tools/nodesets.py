@@ -193,7 +193,7 @@ def settle(corner, bypass):
             # an unsolved load keeps the staircase's settled voltages, and the last load's solution
             # where the staircase had not settled; its benches then solve from those
             print(f"nodesets: no operating point at {load} mA in {folder}; its guesses are the staircase's settled voltages")
-            solved[load] = {**seed, **{node: value for node, value in ends[load].items() if node in wanted}}
+            solved[load] = {**seed, **ends[load]}
             continue
         seed = solved[load]
     return solved
