@@ -76,7 +76,7 @@ let load_a = 0
 * staircase up to 20 mA and back down, with the state at the end of each step
 alterparam guess_load=0.1m
 reset
-tran 100n 210u 0 100n
+tran 100n 210u 0 5n
 let half = 0.5 * v(vin)[length(v(vin)) - 1]
 foreach at 29.9u 59.9u 89.9u 119.9u 119.9u 149.9u 179.9u 209.9u
   meas tran sa find v(xldo.s1) at=$at

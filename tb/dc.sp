@@ -21,7 +21,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vout) v(stair)
-tran 20n 44u 0 20n
+tran 20n 44u 0 5n
 wrdata dc.txt v(vout) v(stair)
 .endc
 .end

@@ -18,7 +18,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save i(vin)
-tran 20n 50u 0 50n
+tran 20n 50u 0 5n
 let supply_current = -i(vin)
 wrdata iq.txt supply_current
 .endc

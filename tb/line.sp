@@ -19,7 +19,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vout) v(vin)
-tran 20n 40u 0 20n
+tran 20n 40u 0 5n
 wrdata line.txt v(vin) v(vout)
 .endc
 .end

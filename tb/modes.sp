@@ -33,7 +33,7 @@ alterparam en_at=0
 foreach load 1m 20m
   alterparam iload=$load
   reset
-  tran 10n 40u 0 10n
+  tran 10n 40u 0 5n
   wrdata modes_byp_{$load}.txt v(vout) v(byp)
 end
 
@@ -42,14 +42,14 @@ alterparam byp_at=0
 alterparam en_at=1
 alterparam iload=20m
 reset
-tran 10n 45u 0 10n
+tran 10n 45u 0 5n
 wrdata modes_en_20m.txt v(vout) v(en)
 
 * slow load ramp
 alterparam en_at=0
 alterparam use_ramp=1
 reset
-tran 20n 260u 0 20n
+tran 20n 260u 0 5n
 wrdata modes_ramp.txt v(vout) v(vin) v(xldo.s1) v(xldo.s2) v(xldo.s3)
 .endc
 .end

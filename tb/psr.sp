@@ -37,7 +37,7 @@ shell rm -f psr_stair.txt psr_start.txt psr_op.txt psr_ac.txt psr_bypass.txt
 alterparam iload=20m
 alterparam ramp=1
 reset
-tran 20n 30u 0 20n uic
+tran 20n 30u 0 5n uic
 wrdata psr_start.txt v(vin) v(xldo.s1) v(xldo.s2) v(xldo.s3)
 let half = 0.5 * v(vin)[length(v(vin)) - 1]
 meas tran sa find v(xldo.s1) at=29.9u
@@ -56,7 +56,7 @@ alterparam guess_load=0.1m
 reset
 
 * staircase up to 20 mA and back down, with the state at the end of each step
-tran 100n 210u 0 100n
+tran 100n 210u 0 5n
 wrdata psr_stair.txt v(vin) v(xldo.s1) v(xldo.s2) v(xldo.s3)
 let half = 0.5 * v(vin)[length(v(vin)) - 1]
 let step = 0

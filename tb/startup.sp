@@ -22,7 +22,7 @@ set wr_singlescale
 foreach load 0.1m 20m
   alterparam iload=$load
   reset
-  tran 10n 20u 0 20n
+  tran 10n 20u 0 5n
   wrdata startup_{$load}.txt v(vout)
 end
 .endc

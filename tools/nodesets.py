@@ -62,7 +62,7 @@ bload vout 0 i=v(stair)*tanh(max(v(vout),0)/50m)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 20n {stop} 0 20n uic
+tran 20n {stop} 0 5n uic
 wrdata settled.txt all
 .endc
 .end
@@ -93,15 +93,27 @@ def stair_points():
     return points, at
 
 
-# inner nodes of the drawn cells are named by the extraction, so they get no guess
+# the drawn cells are simulated from their extractions, whose nets carry the schematic's names,
+# a subcell's nets joined to the instance by "_" (xsw1.net1 becomes xsw1_net1); a device's inner
+# node (a capacitor's xc1.1) is renumbered there, so it gets no guess
 DRAWN = ("xldo.xcvar.", "xldo.xcac.xcore.")
 
 
 def guessed(name):
-    """A node of the regulator's own, not a device's inner node nor one inside a drawn cell."""
-    if name.startswith(DRAWN):
+    """A node of the regulator's own or a net of a drawn cell, not a device's inner node."""
+    if "#" in name:
         return False
-    return (name.startswith("xldo.") and "#" not in name) or name == "vout"
+    if name.startswith(DRAWN):
+        return not name.rsplit(".", 1)[1].isdigit()
+    return name.startswith("xldo.") or name == "vout"
+
+
+def extracted(name):
+    """The name of a node in the netlist that the benches simulate."""
+    for cell in DRAWN:
+        if name.startswith(cell):
+            return cell + name[len(cell):].replace(".", "_")
+    return name
 
 
 def read_ends(table):
@@ -220,7 +232,7 @@ def main():
         for corner in CORNERS:
             active, bypass = ends[(corner[0], False)], ends[(corner[0], True)]
             choice[corner[0]] = f"(guess_bypass>0.5 ? {by_load(bypass, node)} : {by_load(active, node)})"
-        out.append(f".nodeset v({node})={{vdd<1.7 ? (nodeset_hot>0.5 ? {choice['ss_hot']} : {choice['ss_cold']}) : "
+        out.append(f".nodeset v({extracted(node)})={{vdd<1.7 ? (nodeset_hot>0.5 ? {choice['ss_hot']} : {choice['ss_cold']}) : "
                    f"(vdd<1.9 ? {choice['tt']} : {choice['ff_hot']})}}")
     target = ROOT / "build" / "nodeset.inc"
     target.write_text("\n".join(out) + "\n")

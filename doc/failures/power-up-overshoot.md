@@ -1,0 +1,10 @@
+# The output rises to the input during power-up
+
+Found by reading the `startup` runs of a clean-clone `signoff run` of 2026-12-23 (schematic, drawn cells from extraction): with VIN ramped from 0 to its level in 10 us, EN tied to VIN and 0.1 mA of load, VOUT peaks at 1.797 V at tt, 1.619 V at ss_cold, 1.614 V at ss_hot and 1.721 V at ff_hot (1.590 and 1.636 V at 20 mA, tt and ff_hot), before it settles within 5 mV of 1.2 V. The `startup` row reads only the error at the end, so it passes; the `dc` samples show the same peaks. A load rated for 1.2 V would see the supply.
+
+A run at tt and 0.1 mA with the inner nodes saved shows two throws:
+
+1. The bias block's outputs need about 1.5 V of input, so the error amplifier comes alive at 9.5 us with VOUT at 0. It drives VG low and VOUT reaches 1.616 V at 10.0 us; the amplifier's pull-up then overshoots VG to 1.76 V and VOUT falls to 0.94 V at 11.0 us before it settles at 11.5 us.
+2. The bias block's hold releases the current amplifier at 11.5 us. CAP, held at 0.06 V during the hold, recharges to 0.62 V over about 2 us, and the amplifier, with its gain of fifty, puts the recharge current into VG: VOUT reaches 1.754 V at 13.5 us. This is the throw that `modes` reads as about 175 mV at 20 mA; at 0.1 mA the pass device has a fiftieth of the transconductance, so the same charge moves VOUT much further.
+
+Not mended yet. The second throw goes with the quiet bypass (a current amplifier whose first stage stays biased while only its output is cut, doc/failures/quiet-bypass-not-taken.md). The first needs a soft start: the error amplifier's pull-down limited, or the reference seen through a slow ramp, until VOUT is near its level. Both stay in signoff/pending under `power-up`.
