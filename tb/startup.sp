@@ -24,6 +24,7 @@ foreach load 0.1m 20m
   reset
   tran 10n 20u 0 5n
   wrdata startup_{$load}.txt v(vout)
+  wrdata inner_{$load}.txt v(vin) v(xldo.vg) v(xldo.vfb) v(xldo.ib_ea) v(xldo.xea.d1) v(xldo.xea.d2) v(xldo.xea.rg) v(xldo.xea.p) v(xldo.bypq) v(xldo.cap) v(xldo.xea.ramp)
 end
 .endc
 .end
