@@ -620,9 +620,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -600 880 0 0 {name=MRESET l=0.45u w=0.5u ng=1 m=1
 C {sg13g2_pr/cap_cmim.sym} -480 700 0 0 {name=CRAMP model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 C {lab_pin.sym} -420 400 0 1 {name=l201 sig_type=std_logic lab=RAMP}
 C {lab_wire.sym} -690 780 0 0 {name=w30 sig_type=std_logic lab=ENB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 330 0 1 {name=MF1_RAMP l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 330 0 1 {name=MF1_RAMP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 330 0 1 {name=l202 sig_type=std_logic lab=RAMP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 330 0 1 {name=MC2_RAMP l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 330 0 1 {name=MC2_RAMP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 330 0 1 {name=l203 sig_type=std_logic lab=RAMP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3560 330 0 0 {name=MAR_RAMP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3540 330 0 0 {name=l204 sig_type=std_logic lab=RAMP}
@@ -686,11 +686,12 @@ N 4380 180 4620 180 {}
 N 4380 360 4380 400 {}
 N 4380 400 4620 400 {}
 T {soft start} -860 -120 0 0 0.3 0.3 {}
-T {EN inverter} -732 914 0 0 0.17 0.17 {}
+T {logic only} -732 114 0 0 0.17 0.17 {}
+T {EN inverter, logic only} -732 914 0 0 0.17 0.17 {}
 T {half of MB, 0.5 uA} -572 114 0 0 0.17 0.17 {}
 T {empties CRAMP when off} -572 914 0 0 0.17 0.17 {}
 T {1.5 pF, 0.33 V/us} -460 740 0 0 0.17 0.17 {}
-T {a tenth of MF1} 948 364 0 0 0.17 0.17 {}
-T {a tenth of MC2} 1528 364 0 0 0.17 0.17 {}
-T {a fifth of MAR} 3588 364 0 0 0.17 0.17 {}
-T {a tenth of MOB} 4388 364 0 0 0.17 0.17 {}
+T {a fiftieth of MF1, light on net1} 980 380 0 0 0.17 0.17 {}
+T {a fiftieth of MC2, light on D2} 1560 380 0 0 0.17 0.17 {}
+T {a fifth of MAR, stays under the main ramp} 3588 364 0 0 0.17 0.17 {}
+T {a fifth of MOB, stays under the main ramp} 4388 364 0 0 0.17 0.17 {}
