@@ -215,3 +215,31 @@ The ss_cold run was made with `-D netlist=build/exp/fin4/netlist --out build/exp
 `tb/review/bias_edges.sp` (bias block alone, tt, run by hand in build/review/bias_edges with the kit's .spiceinit), with the hold current at 90 nA: BYPQ falls 8.7 to 8.9 us into the 10 us supply ramp and 1.59 to 1.77 us after EN rises, at -20, 27 and 105 C. The hold current was then halved to 45 nA, which was not rerun on this deck.
 
 `signoff sim signoff/ldo.toml modes --corner tt --samples 0` with the 45 nA hold and both drawn cells from extraction: the start-up at 20 mA settles at 1.204 V with no overshoot, and BYPQ falls about 5.5 us after EN, where VOUT is thrown up by 175 mV, as at BYP release (180 and 187 mV at 1 and 20 mA), because bypass still turns the current amplifier off. The same bench at tt on the schematic, with a current amplifier that keeps stage 1 biased in bypass and cuts its output by transmission gates, read 36 mV at EN rising and 20 mV at BYP release at 1 mA (a copy outside main, `--schematic`); that cut was not taken, because `psr` found no operating point with it.
+
+## Soft start
+
+The error amplifier now starts from a ramp. MRAMP (0.5 uA from IB) charges CRAMP (1.5 pF) from the moment the bias comes up, and MRESET empties it while EN is low. RAMP drives a small PMOS beside each VREF-gated device (a fiftieth of MF1 and MC2, a fifth of MAR and MOB), so the amplifier, the auxiliary sink and the one-shot all follow the lower of RAMP and VREF. At rest RAMP sits at VIN and the ramp devices are off. The first sizes and the others tried are in doc/failures/soft-start-input-load.md.
+
+`signoff sim signoff/ldo.toml startup --corner C --samples 0 --out build/startup_C`, schematic with both drawn cells from extraction, 0.1 mA and 20 mA. The first throw is read from the wake of the amplifier to the start of CAP's recharge after the bias block's hold, and the peak is the highest VOUT of the whole run. Times are from the start of the 10 us input ramp.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| amplifier wakes (us) | 9.83 | 11.37 | 10.76 | 8.26 |
+| RAMP passes 0.6 V (us) | 12.09 | 13.88 | 13.56 | 10.48 |
+| hold released, CAP recharge starts (us) | 11.06, 12.27 | 12.94, 14.34 | 12.02, 13.29 | 9.07, 10.05 |
+| VOUT in the first 0.5 us after the wake, 0.1 mA (V) | 0.776 | 0.679 | 0.766 | 0.761 |
+| first throw, 0.1 mA (V) | 1.199 | 1.200 | 1.183 | 1.127 |
+| first throw, 20 mA (V) | 1.198 | 1.200 | 1.169 | 1.114 |
+| first throw before, 0.1 mA (V) | 1.616 | 1.613 | 1.612 | 1.686 |
+| peak, 0.1 mA (V) | 1.797 | 1.619 | 1.614 | 1.724 |
+| peak, 20 mA (V) | 1.590 | 1.513 | 1.466 | 1.637 |
+| `startup` end error, 0.1 and 20 mA (mV) | 5.10, 4.25 | 1.44, 0.71 | 12.58, 10.33 | 13.10, 10.68 |
+
+The first throw stays below 1.26 V at every corner. At tt and ss_cold VOUT arrives at 1.2 V with the ramp and stays there until the recharge, and at ss_hot and ff_hot the recharge starts while the ramp is still rising. The one-shot gave no pulse during any ramp. When the amplifier wakes, VOUT still rises to about 0.7 to 0.8 V at 0.1 mA ahead of the ramp, because VG has sunk below its rest level while the bias came up, and it then falls back onto the ramp. The peaks are the second throw (the current amplifier released by the hold) and are the same as before the soft start, within 3 mV.
+
+The row "before" comes from the same bench on the netlist without the soft start (`-D netlist=build/base/netlist`, the committed schematic before this change). At tt it is the figure of doc/failures/power-up-overshoot.md. The end errors before were 1.44 and 0.71 mV at ss_cold, 12.58 and 10.34 mV at ss_hot and 13.10 and 10.68 mV at ff_hot, the same to 0.01 mV, so the rest level is not moved.
+
+`signoff sim signoff/ldo.toml step --corner tt --samples 0 --out build/step_tt` with the soft start reads 155.4 mV of undershoot, 3.02 mV of overshoot, 4.25 mV settled, a peak gate sink of 86.8 uA and the pass current meeting the load after 36.1 ns. The same bench without the soft start (`-D netlist=build/base/netlist`, with the same build/nodeset.inc) reads 155.2 mV, 3.02 mV, 4.25 mV, 86.5 uA and 35.6 ns. `step` was not run at the other corners.
+
+`signoff sim tb/crossings.toml ea_transfer --corner ss_cold_1v5 --samples 0` (slow MOS, -20 C and 1.5 V, where the ramp devices have the least gate drive to keep them off) gives the same gate current at -100, -30, -10, 0, 10, 30 and 100 mV of error with and without the soft start to within 1 nA (-12.25, -3.67, -0.74, -0.01, 0.68, 1.92 and 4.22 uA). The run without it was made by hand in a copy of the run folder with the earlier `ldo_ea` netlist. `loop`, `psr`, `dc`, `iq`, `line` and `modes` were not rerun. Because RAMP now follows EN, `modes` will also see the soft start at EN rising.
+

@@ -7,4 +7,8 @@ A run at tt and 0.1 mA with the inner nodes saved shows two throws:
 1. The bias block's outputs need about 1.5 V of input, so the error amplifier comes alive at 9.5 us with VOUT at 0. It drives VG low and VOUT reaches 1.616 V at 10.0 us; the amplifier's pull-up then overshoots VG to 1.76 V and VOUT falls to 0.94 V at 11.0 us before it settles at 11.5 us.
 2. The bias block's hold releases the current amplifier at 11.5 us. CAP, held at 0.06 V during the hold, recharges to 0.62 V over about 2 us, and the amplifier, with its gain of fifty, puts the recharge current into VG: VOUT reaches 1.754 V at 13.5 us. This is the throw that `modes` reads as about 175 mV at 20 mA; at 0.1 mA the pass device has a fiftieth of the transconductance, so the same charge moves VOUT much further.
 
-Not mended yet. The second throw goes with the quiet bypass (a current amplifier whose first stage stays biased while only its output is cut, doc/failures/quiet-bypass-not-taken.md). The first needs a soft start: the error amplifier's pull-down limited, or the reference seen through a slow ramp, until VOUT is near its level. Both stay in signoff/pending under `power-up`.
+The first throw is mended by a soft start in the error amplifier. A PMOS from IB (half of MB, 0.5 uA) charges CRAMP (1.5 pF) at about 0.33 V/us, and an NMOS driven from an inverted EN empties it while EN is low. RAMP drives the gate of a small PMOS beside each VREF-gated device (MF1, MC2, MAR and MOB), with the same source, drain and well. The lower gate of each pair takes the current, so the amplifier, the auxiliary sink and the one-shot all see the lower of RAMP and VREF, and VOUT follows RAMP up instead of VG being slammed. The ramp devices are a fiftieth of MF1 and MC2 and a fifth of MAR and MOB, so during the ramp VFB settles 130 to 150 mV above RAMP, while the auxiliary sink and the one-shot, whose ramp devices are relatively wider, see a lower level and stay quiet. At rest RAMP sits at VIN, above the sources of the ramp devices, so they carry no current, and the soft start draws nothing from the supply.
+
+With the soft start, `signoff sim signoff/ldo.toml startup --corner C --samples 0` (schematic, drawn cells from extraction) reaches 1.199 V at 12.26 us at tt and 0.1 mA with no overshoot, against 1.616 V at 10.0 us before. When the amplifier wakes, VOUT still rises to 0.7 to 0.8 V at 0.1 mA ahead of the ramp at every corner, because VG has sunk below its rest level while the bias came up, and then it follows the ramp. The figures of every corner are in doc/design-runs.md, section Soft start.
+
+The second throw is not mended. It goes with the quiet bypass (a current amplifier whose first stage stays biased while only its output is cut, doc/failures/quiet-bypass-not-taken.md), and it still sets the peaks above. At ss_hot and ff_hot CAP's recharge starts before the ramp has arrived, so the two overlap.
