@@ -94,7 +94,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3300 880 0 0 {name=MXNR l=6u w=36u ng=3 m=1 model
 T {rest sink diode} 3328 914 0 0 0.17 0.17 {}
 C {lab_pin.sym} 3260 80 0 0 {name=l21 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 3260 330 0 0 {name=l22 sig_type=std_logic lab=PBC}
-C {lab_pin.sym} 3420 330 0 1 {name=l23 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 3380 330 0 1 {name=l23 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 3260 530 0 0 {name=l24 sig_type=std_logic lab=NBC}
 C {lab_pin.sym} 3420 530 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3240 700 0 0 {name=l26 sig_type=std_logic lab=RG}
@@ -363,7 +363,7 @@ N 3320 -40 3320 50 {}
 N 3320 -40 3840 -40 {}
 N 3320 1000 3860 1000 {}
 N 3320 110 3320 300 {}
-N 3320 330 3420 330 {}
+N 3320 330 3380 330 {}
 N 3320 360 3320 460 {}
 N 3320 460 3320 500 {}
 N 3320 50 3340 50 {}
@@ -624,8 +624,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1060 330 0 1 {name=MF1_RAMP l=0.5u w=4u ng=1 m=1 
 C {lab_pin.sym} 1080 330 0 1 {name=l202 sig_type=std_logic lab=RAMP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 330 0 1 {name=MC2_RAMP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 330 0 1 {name=l203 sig_type=std_logic lab=RAMP}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3560 330 0 0 {name=MAR_RAMP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3540 330 0 0 {name=l204 sig_type=std_logic lab=RAMP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3530 330 0 0 {name=MAR_RAMP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3510 330 0 0 {name=l204 sig_type=std_logic lab=RAMP}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4360 330 0 0 {name=MOB_RAMP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4340 330 0 0 {name=l205 sig_type=std_logic lab=RAMP}
 N -900 120 -800 120 {}
@@ -671,13 +671,13 @@ N 1620 300 1620 200 {}
 N 1620 200 1840 200 {}
 N 1620 360 1620 800 {}
 N 1620 800 1840 800 {}
-N 3580 300 3600 300 {}
-N 3600 300 3600 330 {}
-N 3580 330 3600 330 {}
-N 3580 300 3580 280 {}
-N 3580 280 3740 280 {}
-N 3580 360 3580 400 {}
-N 3580 400 3740 400 {}
+N 3550 300 3570 300 {}
+N 3570 300 3570 330 {}
+N 3550 330 3570 330 {}
+N 3550 300 3550 280 {}
+N 3550 280 3740 280 {}
+N 3550 360 3550 400 {}
+N 3550 400 3740 400 {}
 N 4380 300 4400 300 {}
 N 4400 300 4400 330 {}
 N 4380 330 4400 330 {}
@@ -693,5 +693,5 @@ T {empties CRAMP when off} -572 914 0 0 0.17 0.17 {}
 T {1.5 pF, 0.33 V/us} -460 740 0 0 0.17 0.17 {}
 T {a fiftieth of MF1, light on net1} 980 380 0 0 0.17 0.17 {}
 T {a fiftieth of MC2, light on D2} 1560 380 0 0 0.17 0.17 {}
-T {a fifth of MAR, stays under the main ramp} 3588 364 0 0 0.17 0.17 {}
-T {a fifth of MOB, stays under the main ramp} 4388 364 0 0 0.17 0.17 {}
+T {a fifth of MAR, under the main ramp} 3470 380 0 0 0.17 0.17 {}
+T {a fifth of MOB, under the main ramp} 4300 380 0 0 0.17 0.17 {}
