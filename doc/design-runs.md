@@ -241,5 +241,5 @@ The row "before" comes from the same bench on the netlist without the soft start
 
 `signoff sim signoff/ldo.toml step --corner tt --samples 0 --out build/step_tt` with the soft start reads 155.4 mV of undershoot, 3.02 mV of overshoot, 4.25 mV settled, a peak gate sink of 86.8 uA and the pass current meeting the load after 36.1 ns. The same bench without the soft start (`-D netlist=build/base/netlist`, with the same build/nodeset.inc) reads 155.2 mV, 3.02 mV, 4.25 mV, 86.5 uA and 35.6 ns. `step` was not run at the other corners.
 
-`signoff sim tb/crossings.toml ea_transfer --corner ss_cold_1v5 --samples 0` (slow MOS, -20 C and 1.5 V, where the ramp devices have the least gate drive to keep them off) gives the same gate current at -100, -30, -10, 0, 10, 30 and 100 mV of error with and without the soft start to within 1 nA (-12.25, -3.67, -0.74, -0.01, 0.68, 1.92 and 4.22 uA). The run without it was made by hand in a copy of the run folder with the earlier `ldo_ea` netlist. `loop`, `psr`, `dc`, `iq`, `line` and `modes` were not rerun. Because RAMP now follows EN, `modes` will also see the soft start at EN rising.
+`signoff sim tb/crossings.toml ea_transfer --corner ss_cold_1v5 --samples 0` (slow MOS, -20 C and 1.5 V, where the ramp devices have the least gate drive to keep them off) gives the same gate current at -100, -30, -10, 0, 10, 30 and 100 mV of error with and without the soft start to within 1 nA (-12.25, -3.67, -0.74, -0.01, 0.68, 1.92 and 4.22 uA). The run without it was made by hand in a copy of the run folder with the earlier `ldo_ea` netlist. `signoff sim signoff/ldo.toml iq --corner tt --samples 0` reads 71.82 uA of ground current with and without the soft start. `loop`, `psr`, `dc`, `line` and `modes` were not rerun. Because RAMP now follows EN, `modes` will also see the soft start at EN rising.
 
