@@ -164,21 +164,25 @@ load cac_core -silent
 # enable logic, bias and the output cascodes
 set logic_devices [concat {
     MI1    nmos 0.5  0.45 1 VSS  BYP  BYPB
+    MI3    nmos 0.5  0.45 1 VSS  EN   ENB
     MA4    nmos 0.5  0.45 1 VSS  BYPB NAND
     MA3    nmos 0.5  0.45 1 NAND EN   ONB
     MO1    nmos 0.5  0.45 1 VSS  ONB  ON
-    MNBOFF nmos 0.5  0.45 1 VSS  ONB  NB
-    MCNOFF nmos 0.5  0.45 1 VSS  ONB  NC
-    MTOFF  nmos 0.5  0.45 1 VSS  ONB  TA
+    MNBOFF nmos 0.5  0.45 1 VSS  ENB  NB
+    MCNOFF nmos 0.5  0.45 1 VSS  ENB  NC
+    MTOFF  nmos 0.5  0.45 1 VSS  ENB  TA
     MNB    nmos 0.5  4    1 VSS  NB   NB
     MCPN   nmos 0.5  4    1 VSS  NB   PC
     MCN    nmos 0.5  16   1 VSS  NC   NC
     MSNKC  nmos 10   0.5  2 SNK  NC   VG
+    MSNKD  nmos 2.0  0.5  1 SNK  ONB  VIN
     MSRCC  pmos 10   0.5  2 SRC  PC   VG
+    MSRCD  pmos 2.0  0.5  1 SRC  ON   VSS
     MCP    pmos 0.5  10   1 VIN  PC   PC
-    MCPOFF pmos 0.5  0.4  1 VIN  ON   PC
-    MBOFF  pmos 0.5  0.4  1 VIN  ON   IB
+    MCPOFF pmos 0.5  0.4  1 VIN  EN   PC
+    MBOFF  pmos 0.5  0.4  1 VIN  EN   IB
     MI2    pmos 1.0  0.4  1 VIN  BYP  BYPB
+    MI4    pmos 1.0  0.4  1 VIN  EN   ENB
     MA1    pmos 1.0  0.4  1 VIN  EN   ONB
     MA2    pmos 1.0  0.4  1 VIN  BYPB ONB
     MO2    pmos 1.0  0.4  1 VIN  ONB  ON
@@ -188,26 +192,26 @@ set logic_devices [concat {
     MTL    pmos 0.4  2    1 VIN  IB   TA
     MCREFL pmos 0.4  2    1 VIN  IB   CREF
 }]
-set logic_nets {VSS BYP BYPB NAND EN ONB ON NB NC TA SNK VG SRC PC IB CREF VIN}
+set logic_nets {VSS BYP BYPB NAND EN ENB ONB ON NB NC TA SNK VG SRC PC IB CREF VIN}
 
 # stage 1 mirror: the diode halves at the ends of the row, the 21x copy in two halves between them
-set stage1_devices [concat [dummy pmos 0.5 2] {
-    MD1A  pmos 0.5  2 1  VIN D1 D1
-    MM20A pmos 10.5 2 21 VIN D1 D2
-    MM20B pmos 10.5 2 21 VIN D1 D2
-    MD1B  pmos 0.5  2 1  VIN D1 D1
-} [dummy pmos 0.5 2]]
+set stage1_devices [concat [dummy pmos 0.5 1] {
+    MD1A  pmos 0.5  1 1  VIN D1 D1
+    MM20A pmos 10.5 1 21 VIN D1 D2
+    MM20B pmos 10.5 1 21 VIN D1 D2
+    MD1B  pmos 0.5  1 1  VIN D1 D1
+} [dummy pmos 0.5 1]]
 set stage1_nets {D2 VIN D1}
 
 # replica mirror over two rows, crossed so that the diode and its 49x copy share a centroid
-set replica_low [concat [dummy pmos 0.5 2] {
-    MD1RA  pmos 0.5  2 1  VIN D1R D1R
-    MSRCA  pmos 24.5 2 49 VIN D1R SRC
-} [dummy pmos 0.5 2]]
-set replica_high [concat [dummy pmos 0.5 2] {
-    MSRCB  pmos 24.5 2 49 VIN D1R SRC
-    MD1RB  pmos 0.5  2 1  VIN D1R D1R
-} [dummy pmos 0.5 2]]
+set replica_low [concat [dummy pmos 0.5 1] {
+    MD1RA  pmos 0.5  1 1  VIN D1R D1R
+    MSRCA  pmos 24.5 1 49 VIN D1R SRC
+} [dummy pmos 0.5 1]]
+set replica_high [concat [dummy pmos 0.5 1] {
+    MSRCB  pmos 24.5 1 49 VIN D1R SRC
+    MD1RB  pmos 0.5  1 1  VIN D1R D1R
+} [dummy pmos 0.5 1]]
 # VIN runs between SRC and D1R: coupling from the cascode node back to the mirror gate cost a tenth of the gain at ff_hot
 set replica_nets {SRC VIN D1R}
 
@@ -215,17 +219,17 @@ set replica_nets {SRC VIN D1R}
 set input_devices [concat [dummy nmos 0.25 4] {
     MSK   nmos 0.25 4   1 VSS  NB  CAP
     MSKR  nmos 0.25 4   1 VSS  NB  CAPR
-} [dummy nmos 0.25 4] [dummy nmos 1.0 0.5] {
-    MCGA  nmos 1.0  0.5 1 CAP  TB  D1
-    MCGRA nmos 1.0  0.5 1 CAPR TB  D1R
-    MCGRB nmos 1.0  0.5 1 CAPR TB  D1R
-    MCGB  nmos 1.0  0.5 1 CAP  TB  D1
-} [dummy nmos 1.0 0.5] [dummy nmos 0.5 1] {
-    MCREFA nmos 0.5 1   1 VSS  CREF CREF
-    MTGA   nmos 0.5 1   1 VSS  CAP  TA
-    MTGB   nmos 0.5 1   1 VSS  CAP  TA
-    MCREFB nmos 0.5 1   1 VSS  CREF CREF
-} [dummy nmos 0.5 1] [dummy nmos 1.0 2] {
+} [dummy nmos 0.25 4] [dummy nmos 2.0 0.5] {
+    MCGA  nmos 4.0  0.5 2 CAP  TB  D1
+    MCGRA nmos 4.0  0.5 2 CAPR TB  D1R
+    MCGRB nmos 4.0  0.5 2 CAPR TB  D1R
+    MCGB  nmos 4.0  0.5 2 CAP  TB  D1
+} [dummy nmos 2.0 0.5] [dummy nmos 2.0 1] {
+    MCREFA nmos 4.0 1   2 VSS  CREF CREF
+    MTGA   nmos 4.0 1   2 VSS  CAP  TA
+    MTGB   nmos 4.0 1   2 VSS  CAP  TA
+    MCREFB nmos 4.0 1   2 VSS  CREF CREF
+} [dummy nmos 2.0 1] [dummy nmos 1.0 2] {
     MD2A  nmos 2.0  2   2 VSS  D2  D2
     MSNKA nmos 5.0  2   5 VSS  D2  SNK
     MSNKB nmos 5.0  2   5 VSS  D2  SNK

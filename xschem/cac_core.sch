@@ -4,356 +4,410 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=VIN}
-C {iopin.sym} -300 20 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 40 0 0 {name=p3 lab=EN}
-C {ipin.sym} -300 60 0 0 {name=p4 lab=BYP}
-C {iopin.sym} -300 80 0 0 {name=p5 lab=CAP}
-C {opin.sym} -300 100 0 0 {name=p6 lab=VG}
-C {ipin.sym} -300 120 0 0 {name=p7 lab=IB}
-C {opin.sym} -300 140 0 0 {name=p8 lab=TA}
-C {ipin.sym} -300 160 0 0 {name=p9 lab=TB}
-C {opin.sym} -300 180 0 0 {name=p10 lab=CREF}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 -30 20 -50 {lab=BYPB}
-C {lab_pin.sym} 20 -50 0 0 {name=l1 sig_type=std_logic lab=BYPB}
-N -20 0 -40 0 {lab=BYP}
-C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=BYP}
-N 20 30 20 50 {lab=VSS}
-C {lab_pin.sym} 20 50 0 0 {name=l3 sig_type=std_logic lab=VSS}
-N 20 0 40 0 {lab=VSS}
-C {lab_pin.sym} 40 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {enable decode, on = en and not byp} -40 62 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=MI2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 280 30 280 50 {lab=BYPB}
-C {lab_pin.sym} 280 50 0 0 {name=l5 sig_type=std_logic lab=BYPB}
-N 240 0 220 0 {lab=BYP}
-C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=BYP}
-N 280 -30 280 -50 {lab=VIN}
-C {lab_pin.sym} 280 -50 0 0 {name=l7 sig_type=std_logic lab=VIN}
-N 280 0 300 0 {lab=VIN}
-C {lab_pin.sym} 300 0 0 1 {name=l8 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MA1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 540 30 540 50 {lab=ONB}
-C {lab_pin.sym} 540 50 0 0 {name=l9 sig_type=std_logic lab=ONB}
-N 500 0 480 0 {lab=EN}
-C {lab_pin.sym} 480 0 0 0 {name=l10 sig_type=std_logic lab=EN}
-N 540 -30 540 -50 {lab=VIN}
-C {lab_pin.sym} 540 -50 0 0 {name=l11 sig_type=std_logic lab=VIN}
-N 540 0 560 0 {lab=VIN}
-C {lab_pin.sym} 560 0 0 1 {name=l12 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 0 0 0 {name=MA2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 800 30 800 50 {lab=ONB}
-C {lab_pin.sym} 800 50 0 0 {name=l13 sig_type=std_logic lab=ONB}
-N 760 0 740 0 {lab=BYPB}
-C {lab_pin.sym} 740 0 0 0 {name=l14 sig_type=std_logic lab=BYPB}
-N 800 -30 800 -50 {lab=VIN}
-C {lab_pin.sym} 800 -50 0 0 {name=l15 sig_type=std_logic lab=VIN}
-N 800 0 820 0 {lab=VIN}
-C {lab_pin.sym} 820 0 0 1 {name=l16 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MA3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1060 -30 1060 -50 {lab=ONB}
-C {lab_pin.sym} 1060 -50 0 0 {name=l17 sig_type=std_logic lab=ONB}
-N 1020 0 1000 0 {lab=EN}
-C {lab_pin.sym} 1000 0 0 0 {name=l18 sig_type=std_logic lab=EN}
-N 1060 30 1060 50 {lab=NAND}
-C {lab_pin.sym} 1060 50 0 0 {name=l19 sig_type=std_logic lab=NAND}
-N 1060 0 1080 0 {lab=VSS}
-C {lab_pin.sym} 1080 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MA4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1320 -30 1320 -50 {lab=NAND}
-C {lab_pin.sym} 1320 -50 0 0 {name=l21 sig_type=std_logic lab=NAND}
-N 1280 0 1260 0 {lab=BYPB}
-C {lab_pin.sym} 1260 0 0 0 {name=l22 sig_type=std_logic lab=BYPB}
-N 1320 30 1320 50 {lab=VSS}
-C {lab_pin.sym} 1320 50 0 0 {name=l23 sig_type=std_logic lab=VSS}
-N 1320 0 1340 0 {lab=VSS}
-C {lab_pin.sym} 1340 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MO1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 170 20 150 {lab=ON}
-C {lab_pin.sym} 20 150 0 0 {name=l25 sig_type=std_logic lab=ON}
-N -20 200 -40 200 {lab=ONB}
-C {lab_pin.sym} -40 200 0 0 {name=l26 sig_type=std_logic lab=ONB}
-N 20 230 20 250 {lab=VSS}
-C {lab_pin.sym} 20 250 0 0 {name=l27 sig_type=std_logic lab=VSS}
-N 20 200 40 200 {lab=VSS}
-C {lab_pin.sym} 40 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 200 0 0 {name=MO2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 280 230 280 250 {lab=ON}
-C {lab_pin.sym} 280 250 0 0 {name=l29 sig_type=std_logic lab=ON}
-N 240 200 220 200 {lab=ONB}
-C {lab_pin.sym} 220 200 0 0 {name=l30 sig_type=std_logic lab=ONB}
-N 280 170 280 150 {lab=VIN}
-C {lab_pin.sym} 280 150 0 0 {name=l31 sig_type=std_logic lab=VIN}
-N 280 200 300 200 {lab=VIN}
-C {lab_pin.sym} 300 200 0 1 {name=l32 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 0 {name=MB l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 540 230 540 250 {lab=IB}
-C {lab_pin.sym} 540 250 0 0 {name=l33 sig_type=std_logic lab=IB}
-N 500 200 480 200 {lab=IB}
-C {lab_pin.sym} 480 200 0 0 {name=l34 sig_type=std_logic lab=IB}
-N 540 170 540 150 {lab=VIN}
-C {lab_pin.sym} 540 150 0 0 {name=l35 sig_type=std_logic lab=VIN}
-N 540 200 560 200 {lab=VIN}
-C {lab_pin.sym} 560 200 0 1 {name=l36 sig_type=std_logic lab=VIN}
-T {bias input, 1 uA from ldo_bias} 480 262 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 200 0 0 {name=MBOFF l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 800 230 800 250 {lab=IB}
-C {lab_pin.sym} 800 250 0 0 {name=l37 sig_type=std_logic lab=IB}
-N 760 200 740 200 {lab=ON}
-C {lab_pin.sym} 740 200 0 0 {name=l38 sig_type=std_logic lab=ON}
-N 800 170 800 150 {lab=VIN}
-C {lab_pin.sym} 800 150 0 0 {name=l39 sig_type=std_logic lab=VIN}
-N 800 200 820 200 {lab=VIN}
-C {lab_pin.sym} 820 200 0 1 {name=l40 sig_type=std_logic lab=VIN}
-T {while off the gate goes to vin and the bias current flows through this switch} 740 262 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=MBN l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1060 230 1060 250 {lab=NB}
-C {lab_pin.sym} 1060 250 0 0 {name=l41 sig_type=std_logic lab=NB}
-N 1020 200 1000 200 {lab=IB}
-C {lab_pin.sym} 1000 200 0 0 {name=l42 sig_type=std_logic lab=IB}
-N 1060 170 1060 150 {lab=VIN}
-C {lab_pin.sym} 1060 150 0 0 {name=l43 sig_type=std_logic lab=VIN}
-N 1060 200 1080 200 {lab=VIN}
-C {lab_pin.sym} 1080 200 0 1 {name=l44 sig_type=std_logic lab=VIN}
-T {0.2 uA nmos reference} 1000 262 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=MNB l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1320 170 1320 150 {lab=NB}
-C {lab_pin.sym} 1320 150 0 0 {name=l45 sig_type=std_logic lab=NB}
-N 1280 200 1260 200 {lab=NB}
-C {lab_pin.sym} 1260 200 0 0 {name=l46 sig_type=std_logic lab=NB}
-N 1320 230 1320 250 {lab=VSS}
-C {lab_pin.sym} 1320 250 0 0 {name=l47 sig_type=std_logic lab=VSS}
-N 1320 200 1340 200 {lab=VSS}
-C {lab_pin.sym} 1340 200 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MNBOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 370 20 350 {lab=NB}
-C {lab_pin.sym} 20 350 0 0 {name=l49 sig_type=std_logic lab=NB}
-N -20 400 -40 400 {lab=ONB}
-C {lab_pin.sym} -40 400 0 0 {name=l50 sig_type=std_logic lab=ONB}
-N 20 430 20 450 {lab=VSS}
-C {lab_pin.sym} 20 450 0 0 {name=l51 sig_type=std_logic lab=VSS}
-N 20 400 40 400 {lab=VSS}
-C {lab_pin.sym} 40 400 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=MCNP l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 280 430 280 450 {lab=NC}
-C {lab_pin.sym} 280 450 0 0 {name=l53 sig_type=std_logic lab=NC}
-N 240 400 220 400 {lab=IB}
-C {lab_pin.sym} 220 400 0 0 {name=l54 sig_type=std_logic lab=IB}
-N 280 370 280 350 {lab=VIN}
-C {lab_pin.sym} 280 350 0 0 {name=l55 sig_type=std_logic lab=VIN}
-N 280 400 300 400 {lab=VIN}
-C {lab_pin.sym} 300 400 0 1 {name=l56 sig_type=std_logic lab=VIN}
-T {cascode gates, long diodes leave about 0.3 v across the output mirrors} 220 462 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 400 0 0 {name=MCN l=16u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 370 540 350 {lab=NC}
-C {lab_pin.sym} 540 350 0 0 {name=l57 sig_type=std_logic lab=NC}
-N 500 400 480 400 {lab=NC}
-C {lab_pin.sym} 480 400 0 0 {name=l58 sig_type=std_logic lab=NC}
-N 540 430 540 450 {lab=VSS}
-C {lab_pin.sym} 540 450 0 0 {name=l59 sig_type=std_logic lab=VSS}
-N 540 400 560 400 {lab=VSS}
-C {lab_pin.sym} 560 400 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 400 0 0 {name=MCNOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 800 370 800 350 {lab=NC}
-C {lab_pin.sym} 800 350 0 0 {name=l61 sig_type=std_logic lab=NC}
-N 760 400 740 400 {lab=ONB}
-C {lab_pin.sym} 740 400 0 0 {name=l62 sig_type=std_logic lab=ONB}
-N 800 430 800 450 {lab=VSS}
-C {lab_pin.sym} 800 450 0 0 {name=l63 sig_type=std_logic lab=VSS}
-N 800 400 820 400 {lab=VSS}
-C {lab_pin.sym} 820 400 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 400 0 0 {name=MCPN l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1060 370 1060 350 {lab=PC}
-C {lab_pin.sym} 1060 350 0 0 {name=l65 sig_type=std_logic lab=PC}
-N 1020 400 1000 400 {lab=NB}
-C {lab_pin.sym} 1000 400 0 0 {name=l66 sig_type=std_logic lab=NB}
-N 1060 430 1060 450 {lab=VSS}
-C {lab_pin.sym} 1060 450 0 0 {name=l67 sig_type=std_logic lab=VSS}
-N 1060 400 1080 400 {lab=VSS}
-C {lab_pin.sym} 1080 400 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 400 0 0 {name=MCP l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1320 430 1320 450 {lab=PC}
-C {lab_pin.sym} 1320 450 0 0 {name=l69 sig_type=std_logic lab=PC}
-N 1280 400 1260 400 {lab=PC}
-C {lab_pin.sym} 1260 400 0 0 {name=l70 sig_type=std_logic lab=PC}
-N 1320 370 1320 350 {lab=VIN}
-C {lab_pin.sym} 1320 350 0 0 {name=l71 sig_type=std_logic lab=VIN}
-N 1320 400 1340 400 {lab=VIN}
-C {lab_pin.sym} 1340 400 0 1 {name=l72 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MCPOFF l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 20 630 20 650 {lab=PC}
-C {lab_pin.sym} 20 650 0 0 {name=l73 sig_type=std_logic lab=PC}
-N -20 600 -40 600 {lab=ON}
-C {lab_pin.sym} -40 600 0 0 {name=l74 sig_type=std_logic lab=ON}
-N 20 570 20 550 {lab=VIN}
-C {lab_pin.sym} 20 550 0 0 {name=l75 sig_type=std_logic lab=VIN}
-N 20 600 40 600 {lab=VIN}
-C {lab_pin.sym} 40 600 0 1 {name=l76 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 600 0 0 {name=MSK l=4u w=0.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 280 570 280 550 {lab=CAP}
-C {lab_pin.sym} 280 550 0 0 {name=l77 sig_type=std_logic lab=CAP}
-N 240 600 220 600 {lab=NB}
-C {lab_pin.sym} 220 600 0 0 {name=l78 sig_type=std_logic lab=NB}
-N 280 630 280 650 {lab=VSS}
-C {lab_pin.sym} 280 650 0 0 {name=l79 sig_type=std_logic lab=VSS}
-N 280 600 300 600 {lab=VSS}
-C {lab_pin.sym} 300 600 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {0.15 uA sinks at the input and its replica} 220 662 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=MSKR l=4u w=0.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 540 570 540 550 {lab=CAPR}
-C {lab_pin.sym} 540 550 0 0 {name=l81 sig_type=std_logic lab=CAPR}
-N 500 600 480 600 {lab=NB}
-C {lab_pin.sym} 480 600 0 0 {name=l82 sig_type=std_logic lab=NB}
-N 540 630 540 650 {lab=VSS}
-C {lab_pin.sym} 540 650 0 0 {name=l83 sig_type=std_logic lab=VSS}
-N 540 600 560 600 {lab=VSS}
-C {lab_pin.sym} 560 600 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 600 0 0 {name=MCG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 800 570 800 550 {lab=D1}
-C {lab_pin.sym} 800 550 0 0 {name=l85 sig_type=std_logic lab=D1}
-N 760 600 740 600 {lab=TB}
-C {lab_pin.sym} 740 600 0 0 {name=l86 sig_type=std_logic lab=TB}
-N 800 630 800 650 {lab=CAP}
-C {lab_pin.sym} 800 650 0 0 {name=l87 sig_type=std_logic lab=CAP}
-N 800 600 820 600 {lab=VSS}
-C {lab_pin.sym} 820 600 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {common-gate inputs, the same gate for signal and replica} 740 662 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 600 0 0 {name=MCGR l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1060 570 1060 550 {lab=D1R}
-C {lab_pin.sym} 1060 550 0 0 {name=l89 sig_type=std_logic lab=D1R}
-N 1020 600 1000 600 {lab=TB}
-C {lab_pin.sym} 1000 600 0 0 {name=l90 sig_type=std_logic lab=TB}
-N 1060 630 1060 650 {lab=CAPR}
-C {lab_pin.sym} 1060 650 0 0 {name=l91 sig_type=std_logic lab=CAPR}
-N 1060 600 1080 600 {lab=VSS}
-C {lab_pin.sym} 1080 600 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=MTG l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1320 570 1320 550 {lab=TA}
-C {lab_pin.sym} 1320 550 0 0 {name=l93 sig_type=std_logic lab=TA}
-N 1280 600 1260 600 {lab=CAP}
-C {lab_pin.sym} 1260 600 0 0 {name=l94 sig_type=std_logic lab=CAP}
-N 1320 630 1320 650 {lab=VSS}
-C {lab_pin.sym} 1320 650 0 0 {name=l95 sig_type=std_logic lab=VSS}
-N 1320 600 1340 600 {lab=VSS}
-C {lab_pin.sym} 1340 600 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {tge amplifier: common source on cap with a 0.2 uA load} 1260 662 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MTL l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 20 830 20 850 {lab=TA}
-C {lab_pin.sym} 20 850 0 0 {name=l97 sig_type=std_logic lab=TA}
-N -20 800 -40 800 {lab=IB}
-C {lab_pin.sym} -40 800 0 0 {name=l98 sig_type=std_logic lab=IB}
-N 20 770 20 750 {lab=VIN}
-C {lab_pin.sym} 20 750 0 0 {name=l99 sig_type=std_logic lab=VIN}
-N 20 800 40 800 {lab=VIN}
-C {lab_pin.sym} 40 800 0 1 {name=l100 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=MTOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 280 770 280 750 {lab=TA}
-C {lab_pin.sym} 280 750 0 0 {name=l101 sig_type=std_logic lab=TA}
-N 240 800 220 800 {lab=ONB}
-C {lab_pin.sym} 220 800 0 0 {name=l102 sig_type=std_logic lab=ONB}
-N 280 830 280 850 {lab=VSS}
-C {lab_pin.sym} 280 850 0 0 {name=l103 sig_type=std_logic lab=VSS}
-N 280 800 300 800 {lab=VSS}
-C {lab_pin.sym} 300 800 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=CTA model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-N 520 770 520 750 {lab=TA}
-C {lab_pin.sym} 520 750 0 0 {name=l105 sig_type=std_logic lab=TA}
-N 520 830 520 850 {lab=VSS}
-C {lab_pin.sym} 520 850 0 0 {name=l106 sig_type=std_logic lab=VSS}
-T {0.3 pF sets the tge crossover near 3 MHz, below the cap pole} 480 862 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 800 0 0 {name=MD1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 800 830 800 850 {lab=D1}
-C {lab_pin.sym} 800 850 0 0 {name=l107 sig_type=std_logic lab=D1}
-N 760 800 740 800 {lab=D1}
-C {lab_pin.sym} 740 800 0 0 {name=l108 sig_type=std_logic lab=D1}
-N 800 770 800 750 {lab=VIN}
-C {lab_pin.sym} 800 750 0 0 {name=l109 sig_type=std_logic lab=VIN}
-N 800 800 820 800 {lab=VIN}
-C {lab_pin.sym} 820 800 0 1 {name=l110 sig_type=std_logic lab=VIN}
-T {stage 1: diode and a 21x copy; 21 rather than 20 makes up what the input and the sink lose at tt} 740 862 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 800 0 0 {name=MM20 l=2u w=21u ng=21 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1060 830 1060 850 {lab=D2}
-C {lab_pin.sym} 1060 850 0 0 {name=l111 sig_type=std_logic lab=D2}
-N 1020 800 1000 800 {lab=D1}
-C {lab_pin.sym} 1000 800 0 0 {name=l112 sig_type=std_logic lab=D1}
-N 1060 770 1060 750 {lab=VIN}
-C {lab_pin.sym} 1060 750 0 0 {name=l113 sig_type=std_logic lab=VIN}
-N 1060 800 1080 800 {lab=VIN}
-C {lab_pin.sym} 1080 800 0 1 {name=l114 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 800 0 0 {name=MD2 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1320 770 1320 750 {lab=D2}
-C {lab_pin.sym} 1320 750 0 0 {name=l115 sig_type=std_logic lab=D2}
-N 1280 800 1260 800 {lab=D2}
-C {lab_pin.sym} 1260 800 0 0 {name=l116 sig_type=std_logic lab=D2}
-N 1320 830 1320 850 {lab=VSS}
-C {lab_pin.sym} 1320 850 0 0 {name=l117 sig_type=std_logic lab=VSS}
-N 1320 800 1340 800 {lab=VSS}
-C {lab_pin.sym} 1340 800 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {stage 2: diode and a 2.5x cascoded sink into the gate, 2 um fingers for a low saturation voltage} 1260 862 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MSNK l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 970 20 950 {lab=SNK}
-C {lab_pin.sym} 20 950 0 0 {name=l119 sig_type=std_logic lab=SNK}
-N -20 1000 -40 1000 {lab=D2}
-C {lab_pin.sym} -40 1000 0 0 {name=l120 sig_type=std_logic lab=D2}
-N 20 1030 20 1050 {lab=VSS}
-C {lab_pin.sym} 20 1050 0 0 {name=l121 sig_type=std_logic lab=VSS}
-N 20 1000 40 1000 {lab=VSS}
-C {lab_pin.sym} 40 1000 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1000 0 0 {name=MSNKC l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 280 970 280 950 {lab=VG}
-C {lab_pin.sym} 280 950 0 0 {name=l123 sig_type=std_logic lab=VG}
-N 240 1000 220 1000 {lab=NC}
-C {lab_pin.sym} 220 1000 0 0 {name=l124 sig_type=std_logic lab=NC}
-N 280 1030 280 1050 {lab=SNK}
-C {lab_pin.sym} 280 1050 0 0 {name=l125 sig_type=std_logic lab=SNK}
-N 280 1000 300 1000 {lab=VSS}
-C {lab_pin.sym} 300 1000 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1000 0 0 {name=MD1R l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 540 1030 540 1050 {lab=D1R}
-C {lab_pin.sym} 540 1050 0 0 {name=l127 sig_type=std_logic lab=D1R}
-N 500 1000 480 1000 {lab=D1R}
-C {lab_pin.sym} 480 1000 0 0 {name=l128 sig_type=std_logic lab=D1R}
-N 540 970 540 950 {lab=VIN}
-C {lab_pin.sym} 540 950 0 0 {name=l129 sig_type=std_logic lab=VIN}
-N 540 1000 560 1000 {lab=VIN}
-C {lab_pin.sym} 560 1000 0 1 {name=l130 sig_type=std_logic lab=VIN}
-T {replica: 49x copy sourced into the gate cancels the sink at dc} 480 1062 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 1000 0 0 {name=MSRC l=2u w=49u ng=49 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 800 1030 800 1050 {lab=SRC}
-C {lab_pin.sym} 800 1050 0 0 {name=l131 sig_type=std_logic lab=SRC}
-N 760 1000 740 1000 {lab=D1R}
-C {lab_pin.sym} 740 1000 0 0 {name=l132 sig_type=std_logic lab=D1R}
-N 800 970 800 950 {lab=VIN}
-C {lab_pin.sym} 800 950 0 0 {name=l133 sig_type=std_logic lab=VIN}
-N 800 1000 820 1000 {lab=VIN}
-C {lab_pin.sym} 820 1000 0 1 {name=l134 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1000 0 0 {name=MSRCC l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1060 1030 1060 1050 {lab=VG}
-C {lab_pin.sym} 1060 1050 0 0 {name=l135 sig_type=std_logic lab=VG}
-N 1020 1000 1000 1000 {lab=PC}
-C {lab_pin.sym} 1000 1000 0 0 {name=l136 sig_type=std_logic lab=PC}
-N 1060 970 1060 950 {lab=SRC}
-C {lab_pin.sym} 1060 950 0 0 {name=l137 sig_type=std_logic lab=SRC}
-N 1060 1000 1080 1000 {lab=VIN}
-C {lab_pin.sym} 1080 1000 0 1 {name=l138 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MCREF l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 20 1170 20 1150 {lab=CREF}
-C {lab_pin.sym} 20 1150 0 0 {name=l139 sig_type=std_logic lab=CREF}
-N -20 1200 -40 1200 {lab=CREF}
-C {lab_pin.sym} -40 1200 0 0 {name=l140 sig_type=std_logic lab=CREF}
-N 20 1230 20 1250 {lab=VSS}
-C {lab_pin.sym} 20 1250 0 0 {name=l141 sig_type=std_logic lab=VSS}
-N 20 1200 40 1200 {lab=VSS}
-C {lab_pin.sym} 40 1200 0 1 {name=l142 sig_type=std_logic lab=VSS}
-T {cref: copy of mtg at its own current} -40 1262 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1200 0 0 {name=MCREFL l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 280 1230 280 1250 {lab=CREF}
-C {lab_pin.sym} 280 1250 0 0 {name=l143 sig_type=std_logic lab=CREF}
-N 240 1200 220 1200 {lab=IB}
-C {lab_pin.sym} 220 1200 0 0 {name=l144 sig_type=std_logic lab=IB}
-N 280 1170 280 1150 {lab=VIN}
-C {lab_pin.sym} 280 1150 0 0 {name=l145 sig_type=std_logic lab=VIN}
-N 280 1200 300 1200 {lab=VIN}
-C {lab_pin.sym} 300 1200 0 1 {name=l146 sig_type=std_logic lab=VIN}
-T {copy of mtl} 220 1262 0 0 0.15 0.15 {}
+C {iopin.sym} -60 0 0 1 {name=p1 lab=VIN}
+C {iopin.sym} -60 1200 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -40 400 0 0 {name=p3 lab=EN}
+C {ipin.sym} -40 520 0 0 {name=p4 lab=BYP}
+C {iopin.sym} 2560 900 0 0 {name=p5 lab=CAP}
+C {opin.sym} 3880 620 0 0 {name=p6 lab=VG}
+C {ipin.sym} 1080 260 0 0 {name=p7 lab=IB}
+C {opin.sym} 2540 340 0 0 {name=p8 lab=TA}
+C {ipin.sym} 2800 600 0 0 {name=p9 lab=TB}
+C {opin.sym} 2740 520 0 0 {name=p10 lab=CREF}
+N -60 0 4200 0 {}
+N -60 1200 4200 1200 {}
+T {enable decode} 40 -190 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 130 0 0 {name=MI2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {p twice n} 128 164 0 0 0.17 0.17 {}
+N 120 100 120 0 {}
+N 120 100 140 100 {}
+N 140 100 140 130 {}
+N 140 130 120 130 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1070 0 0 {name=MI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum hv} 128 1104 0 0 0.17 0.17 {}
+N 120 1100 120 1200 {}
+N 120 1100 140 1100 {}
+N 140 1100 140 1070 {}
+N 140 1070 120 1070 {}
+N 80 130 80 520 {}
+N 80 520 80 1070 {}
+N 120 160 120 640 {}
+N 120 640 120 1040 {}
+C {lab_wire.sym} 120 640 0 0 {name=l1 sig_type=std_logic lab=BYPB}
+N -40 520 80 520 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 130 0 0 {name=MI4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {p twice n} 328 164 0 0 0.17 0.17 {}
+N 320 100 320 0 {}
+N 320 100 340 100 {}
+N 340 100 340 130 {}
+N 340 130 320 130 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1070 0 0 {name=MI3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum hv} 328 1104 0 0 0.17 0.17 {}
+N 320 1100 320 1200 {}
+N 320 1100 340 1100 {}
+N 340 1100 340 1070 {}
+N 340 1070 320 1070 {}
+N 280 130 280 400 {}
+N 280 400 280 1070 {}
+N 320 160 320 560 {}
+N 320 560 320 1040 {}
+N 320 560 380 560 {}
+C {lab_pin.sym} 380 560 0 1 {name=l2 sig_type=std_logic lab=ENB}
+N -40 400 280 400 {}
+N 280 400 480 400 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 130 0 0 {name=MA1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {p twice n} 528 164 0 0 0.17 0.17 {}
+N 520 100 520 0 {}
+N 520 100 540 100 {}
+N 540 100 540 130 {}
+N 540 130 520 130 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 130 0 0 {name=MA2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {p twice n} 728 164 0 0 0.17 0.17 {}
+N 720 100 720 0 {}
+N 720 100 740 100 {}
+N 740 100 740 130 {}
+N 740 130 720 130 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 900 0 0 {name=MA3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum hv} 528 934 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1070 0 0 {name=MA4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum hv} 528 1104 0 0 0.17 0.17 {}
+N 520 1100 520 1200 {}
+N 520 1100 540 1100 {}
+N 540 1100 540 1070 {}
+N 540 1070 520 1070 {}
+N 480 130 480 400 {}
+N 480 400 480 900 {}
+N 520 160 520 480 {}
+N 520 480 520 870 {}
+N 520 930 520 1040 {}
+C {lab_wire.sym} 520 930 0 0 {name=l3 sig_type=std_logic lab=NAND}
+N 520 900 560 900 {}
+N 560 900 560 1200 {}
+N 720 160 720 480 {}
+N 520 480 720 480 {}
+N 720 480 800 480 {}
+N 800 480 880 480 {}
+N 120 640 440 640 {}
+N 440 640 440 60 {}
+N 440 60 640 60 {}
+N 640 60 640 130 {}
+N 640 130 680 130 {}
+N 440 640 440 1070 {}
+N 440 1070 480 1070 {}
+N 800 480 800 560 {}
+C {lab_pin.sym} 800 560 0 1 {name=l4 sig_type=std_logic lab=ONB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 130 0 0 {name=MO2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {p twice n} 928 164 0 0 0.17 0.17 {}
+N 920 100 920 0 {}
+N 920 100 940 100 {}
+N 940 100 940 130 {}
+N 940 130 920 130 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1070 0 0 {name=MO1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum hv} 928 1104 0 0 0.17 0.17 {}
+N 920 1100 920 1200 {}
+N 920 1100 940 1100 {}
+N 940 1100 940 1070 {}
+N 940 1070 920 1070 {}
+N 880 130 880 480 {}
+N 880 480 880 1070 {}
+N 920 160 920 600 {}
+N 920 600 920 1040 {}
+N 920 600 980 600 {}
+C {lab_pin.sym} 980 600 0 1 {name=l5 sig_type=std_logic lab=ON}
+T {ON = EN and not BYP} 560 1130 0 0 0.17 0.17 {}
+T {bias} 1120 -190 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1150 130 0 0 {name=MBOFF l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {static switch} 1178 164 0 0 0.17 0.17 {}
+N 1170 100 1170 0 {}
+N 1170 100 1190 100 {}
+N 1190 100 1190 130 {}
+N 1190 130 1170 130 {}
+C {lab_pin.sym} 1130 130 0 0 {name=l6 sig_type=std_logic lab=EN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 130 0 1 {name=MB l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1 uA diode, long for matching} 1348 164 0 0 0.17 0.17 {}
+N 1300 100 1300 0 {}
+N 1300 100 1280 100 {}
+N 1280 100 1280 130 {}
+N 1280 130 1300 130 {}
+N 1170 160 1170 260 {}
+N 1080 260 1170 260 {}
+N 1170 260 1300 260 {}
+N 1300 260 1360 260 {}
+N 1300 160 1300 260 {}
+N 1340 130 1360 130 {}
+N 1360 50 1360 130 {}
+N 1360 130 1360 260 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 130 0 0 {name=MBN l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one fifth of MB} 1528 164 0 0 0.17 0.17 {}
+N 1520 100 1520 0 {}
+N 1520 100 1540 100 {}
+N 1540 100 1540 130 {}
+N 1540 130 1520 130 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1070 0 0 {name=MNB l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long diode for the sinks} 1528 1104 0 0 0.17 0.17 {}
+N 1520 1100 1520 1200 {}
+N 1520 1100 1540 1100 {}
+N 1540 1100 1540 1070 {}
+N 1540 1070 1520 1070 {}
+N 1360 50 1480 50 {}
+N 1480 50 2030 50 {}
+N 2030 50 2130 50 {}
+C {lab_pin.sym} 2130 50 0 1 {name=l7 sig_type=std_logic lab=IB}
+N 1480 130 1480 50 {}
+N 1520 160 1520 960 {}
+N 1520 960 1520 1040 {}
+N 1480 1070 1480 960 {}
+N 1480 960 1520 960 {}
+N 1520 960 1600 960 {}
+N 1600 960 1730 960 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 1070 0 0 {name=MNBOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1600 1100 1600 1200 {}
+N 1600 1100 1620 1100 {}
+N 1620 1100 1620 1070 {}
+N 1620 1070 1600 1070 {}
+C {lab_pin.sym} 1560 1070 0 0 {name=l8 sig_type=std_logic lab=ENB}
+N 1600 960 1600 1040 {}
+N 1600 960 1600 880 {}
+C {lab_pin.sym} 1600 880 0 1 {name=l9 sig_type=std_logic lab=NB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1750 130 0 0 {name=MCP l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {10 um long, high cascode gate} 1778 164 0 0 0.17 0.17 {}
+N 1770 100 1770 0 {}
+N 1770 100 1790 100 {}
+N 1790 100 1790 130 {}
+N 1790 130 1770 130 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1750 1070 0 0 {name=MCPN l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copy of MNB} 1778 1104 0 0 0.17 0.17 {}
+N 1770 1100 1770 1200 {}
+N 1770 1100 1790 1100 {}
+N 1790 1100 1790 1070 {}
+N 1790 1070 1770 1070 {}
+N 1730 130 1730 240 {}
+N 1730 240 1770 240 {}
+N 1770 160 1770 240 {}
+N 1770 240 1770 600 {}
+N 1770 600 1770 1040 {}
+N 1730 960 1730 1070 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 130 0 0 {name=MCPOFF l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1900 100 1900 0 {}
+N 1900 100 1920 100 {}
+N 1920 100 1920 130 {}
+N 1920 130 1900 130 {}
+C {lab_pin.sym} 1860 130 0 0 {name=l10 sig_type=std_logic lab=EN}
+N 1900 160 1900 240 {}
+N 1900 240 1770 240 {}
+N 1770 600 1850 600 {}
+C {lab_pin.sym} 1850 600 0 1 {name=l11 sig_type=std_logic lab=PC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 130 0 0 {name=MCNP l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one fifth of MB} 2078 164 0 0 0.17 0.17 {}
+N 2070 100 2070 0 {}
+N 2070 100 2090 100 {}
+N 2090 100 2090 130 {}
+N 2090 130 2070 130 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2050 1070 0 0 {name=MCN l=16u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {16 um long, low cascode gate} 2078 1104 0 0 0.17 0.17 {}
+N 2070 1100 2070 1200 {}
+N 2070 1100 2090 1100 {}
+N 2090 1100 2090 1070 {}
+N 2090 1070 2070 1070 {}
+N 2030 130 2030 50 {}
+N 2070 160 2070 700 {}
+N 2070 700 2070 960 {}
+N 2070 960 2070 1040 {}
+N 2030 1070 2030 960 {}
+N 2030 960 2070 960 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2150 1070 0 0 {name=MCNOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2170 1100 2170 1200 {}
+N 2170 1100 2190 1100 {}
+N 2190 1100 2190 1070 {}
+N 2190 1070 2170 1070 {}
+C {lab_pin.sym} 2130 1070 0 0 {name=l12 sig_type=std_logic lab=ENB}
+N 2070 960 2170 960 {}
+N 2170 960 2170 1040 {}
+N 2070 700 2150 700 {}
+C {lab_pin.sym} 2150 700 0 1 {name=l13 sig_type=std_logic lab=NC}
+T {switches: static, minimum size} 1500 1130 0 0 0.17 0.17 {}
+T {tge loop, cref copy} 2260 -190 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2450 130 0 1 {name=MTL l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one fifth of MB} 2300 164 0 0 0.17 0.17 {}
+N 2430 100 2430 0 {}
+N 2430 100 2410 100 {}
+N 2410 100 2410 130 {}
+N 2410 130 2430 130 {}
+C {lab_pin.sym} 2470 130 0 1 {name=l14 sig_type=std_logic lab=IB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2450 1070 0 1 {name=MTG l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide, holds CAP low} 2300 1104 0 0 0.17 0.17 {}
+N 2430 1100 2430 1200 {}
+N 2430 1100 2410 1100 {}
+N 2410 1100 2410 1070 {}
+N 2410 1070 2430 1070 {}
+N 2430 160 2430 340 {}
+N 2430 340 2430 1040 {}
+C {sg13g2_pr/cap_cmim.sym} 2360 500 0 0 {name=CTA model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {0.3 pF sets the tge crossover} 2190 540 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 1070 0 0 {name=MTOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2300 1100 2300 1200 {}
+N 2300 1100 2320 1100 {}
+N 2320 1100 2320 1070 {}
+N 2320 1070 2300 1070 {}
+C {lab_pin.sym} 2260 1070 0 0 {name=l15 sig_type=std_logic lab=ENB}
+N 2300 1040 2300 340 {}
+N 2300 340 2360 340 {}
+N 2360 340 2430 340 {}
+N 2360 340 2360 470 {}
+N 2360 530 2360 1200 {}
+N 2430 340 2540 340 {}
+N 2470 1070 2520 1070 {}
+N 2520 1070 2520 820 {}
+N 2520 820 2560 820 {}
+N 2560 820 2920 820 {}
+N 2560 820 2560 900 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2650 130 0 0 {name=MCREFL l=2u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy of MTL} 2678 164 0 0 0.17 0.17 {}
+N 2670 100 2670 0 {}
+N 2670 100 2690 100 {}
+N 2690 100 2690 130 {}
+N 2690 130 2670 130 {}
+C {lab_pin.sym} 2630 130 0 0 {name=l16 sig_type=std_logic lab=IB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 1070 0 0 {name=MCREF l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copy of MTG} 2678 1104 0 0 0.17 0.17 {}
+N 2670 1100 2670 1200 {}
+N 2670 1100 2690 1100 {}
+N 2690 1100 2690 1070 {}
+N 2690 1070 2670 1070 {}
+N 2670 160 2670 520 {}
+N 2670 520 2670 960 {}
+N 2670 960 2670 1040 {}
+N 2630 1070 2630 960 {}
+N 2630 960 2670 960 {}
+N 2670 520 2740 520 {}
+T {stage 1, input and replica} 2840 -190 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 130 0 0 {name=MD1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1 um long for headroom at 1.5 V} 2928 164 0 0 0.17 0.17 {}
+N 2920 100 2920 0 {}
+N 2920 100 2940 100 {}
+N 2940 100 2940 130 {}
+N 2940 130 2920 130 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 600 0 0 {name=MCG l=0.5u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide, low VGS at 1.5 V} 2928 634 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1070 0 0 {name=MSK l=4u w=0.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half of MNB} 2928 1104 0 0 0.17 0.17 {}
+N 2920 1100 2920 1200 {}
+N 2920 1100 2940 1100 {}
+N 2940 1100 2940 1070 {}
+N 2940 1070 2920 1070 {}
+N 2880 130 2880 220 {}
+N 2880 220 2920 220 {}
+N 2920 160 2920 220 {}
+N 2920 220 2920 280 {}
+N 2920 280 2920 570 {}
+C {lab_wire.sym} 2920 280 0 0 {name=l17 sig_type=std_logic lab=D1}
+N 2920 630 2920 820 {}
+N 2920 820 2920 1040 {}
+N 2920 600 2950 600 {}
+C {lab_pin.sym} 2950 600 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 130 0 0 {name=MD1R l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {matches MD1} 3128 164 0 0 0.17 0.17 {}
+N 3120 100 3120 0 {}
+N 3120 100 3140 100 {}
+N 3140 100 3140 130 {}
+N 3140 130 3120 130 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 600 0 0 {name=MCGR l=0.5u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {matches MCG} 3128 634 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 1070 0 0 {name=MSKR l=4u w=0.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {matches MSK} 3128 1104 0 0 0.17 0.17 {}
+N 3120 1100 3120 1200 {}
+N 3120 1100 3140 1100 {}
+N 3140 1100 3140 1070 {}
+N 3140 1070 3120 1070 {}
+N 3080 130 3080 220 {}
+N 3080 220 3120 220 {}
+N 3120 160 3120 220 {}
+N 3120 220 3120 350 {}
+N 3120 350 3120 570 {}
+C {lab_wire.sym} 3120 350 0 0 {name=l19 sig_type=std_logic lab=D1R}
+N 3120 630 3120 1040 {}
+C {lab_wire.sym} 3120 630 0 0 {name=l20 sig_type=std_logic lab=CAPR}
+N 3120 600 3150 600 {}
+C {lab_pin.sym} 3150 600 0 1 {name=l21 sig_type=std_logic lab=VSS}
+N 2800 600 2860 600 {}
+N 2860 600 2880 600 {}
+N 2860 600 2860 680 {}
+N 2860 680 3060 680 {}
+N 3060 680 3060 600 {}
+N 3060 600 3080 600 {}
+N 2880 1070 2880 1000 {}
+N 2880 1000 3080 1000 {}
+N 3080 1000 3080 1070 {}
+N 2840 1000 2880 1000 {}
+C {lab_pin.sym} 2840 1000 0 0 {name=l22 sig_type=std_logic lab=NB}
+T {stage 2, sink and replica source} 3320 -190 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3350 130 0 0 {name=MM20 l=1u w=21u ng=21 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {21x, makes up the input and sink losses} 3378 164 0 0 0.17 0.17 {}
+N 3370 100 3370 0 {}
+N 3370 100 3390 100 {}
+N 3390 100 3390 130 {}
+N 3390 130 3370 130 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1070 0 0 {name=MD2 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 um fingers, low saturation voltage} 3378 1104 0 0 0.17 0.17 {}
+N 3370 1100 3370 1200 {}
+N 3370 1100 3390 1100 {}
+N 3390 1100 3390 1070 {}
+N 3390 1070 3370 1070 {}
+N 2920 280 3330 280 {}
+N 3330 280 3330 130 {}
+N 3370 160 3370 960 {}
+N 3370 960 3370 1040 {}
+C {lab_wire.sym} 3370 960 0 0 {name=l23 sig_type=std_logic lab=D2}
+N 3330 1070 3330 960 {}
+N 3330 960 3370 960 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3550 800 0 0 {name=MSNKD l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {takes the sink in bypass} 3578 834 0 0 0.17 0.17 {}
+C {lab_pin.sym} 3530 800 0 0 {name=l24 sig_type=std_logic lab=ONB}
+N 3570 770 3570 0 {}
+N 3570 800 3600 800 {}
+C {lab_pin.sym} 3600 800 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3750 1070 0 0 {name=MSNK l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2.5x MD2} 3778 1104 0 0 0.17 0.17 {}
+N 3770 1100 3770 1200 {}
+N 3770 1100 3790 1100 {}
+N 3790 1100 3790 1070 {}
+N 3790 1070 3770 1070 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3750 800 0 0 {name=MSNKC l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {short cascode} 3778 834 0 0 0.17 0.17 {}
+C {lab_pin.sym} 3730 800 0 0 {name=l26 sig_type=std_logic lab=NC}
+N 3370 960 3730 960 {}
+N 3730 960 3730 1070 {}
+N 3770 830 3770 920 {}
+N 3770 920 3770 1040 {}
+C {lab_wire.sym} 3770 920 0 0 {name=l27 sig_type=std_logic lab=SNK}
+N 3570 830 3570 920 {}
+N 3570 920 3770 920 {}
+N 3770 800 3800 800 {}
+C {lab_pin.sym} 3800 800 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3750 130 0 0 {name=MSRC l=1u w=49u ng=49 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {49x, cancels the sink at DC} 3778 164 0 0 0.17 0.17 {}
+N 3770 100 3770 0 {}
+N 3770 100 3790 100 {}
+N 3790 100 3790 130 {}
+N 3790 130 3770 130 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3750 450 0 0 {name=MSRCC l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {short cascode} 3778 484 0 0 0.17 0.17 {}
+C {lab_pin.sym} 3730 450 0 0 {name=l29 sig_type=std_logic lab=PC}
+N 3120 350 3730 350 {}
+N 3730 350 3730 130 {}
+N 3770 160 3770 380 {}
+N 3770 380 3770 420 {}
+C {lab_wire.sym} 3770 380 0 0 {name=l30 sig_type=std_logic lab=SRC}
+N 3770 480 3770 620 {}
+N 3770 620 3770 770 {}
+N 3770 450 3800 450 {}
+C {lab_pin.sym} 3800 450 0 1 {name=l31 sig_type=std_logic lab=VIN}
+N 3770 620 3880 620 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4050 450 0 0 {name=MSRCD l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {takes the source in bypass} 4078 484 0 0 0.17 0.17 {}
+C {lab_pin.sym} 4030 450 0 0 {name=l32 sig_type=std_logic lab=ON}
+N 3770 380 4070 380 {}
+N 4070 380 4070 420 {}
+N 4070 480 4070 1200 {}
+N 4070 450 4100 450 {}
+C {lab_pin.sym} 4100 450 0 1 {name=l33 sig_type=std_logic lab=VIN}
