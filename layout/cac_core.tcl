@@ -174,10 +174,14 @@ set logic_devices [concat {
     MNB    nmos 0.5  4    1 VSS  NB   NB
     MCPN   nmos 0.5  4    1 VSS  NB   PC
     MCN    nmos 0.5  16   1 VSS  NC   NC
-    MSNKC  nmos 10   0.5  2 SNK  NC   VG
-    MSNKD  nmos 2.0  0.5  1 SNK  ONB  VIN
-    MSRCC  pmos 10   0.5  2 SRC  PC   VG
-    MSRCD  pmos 2.0  0.5  1 SRC  ON   VSS
+    MSNKC  nmos 10   0.5  2 SNK  NC   SNKO
+    MSNKTN nmos 2.0  0.45 1 SNKO ON   VG
+    MSRCTN nmos 2.0  0.45 1 SRCO ON   VG
+    MSRCD  nmos 2.0  0.5  1 VSS  ONB  SRCO
+    MSRCC  pmos 10   0.5  2 SRC  PC   SRCO
+    MSRCTP pmos 4.0  0.4  1 SRCO ONB  VG
+    MSNKTP pmos 4.0  0.4  1 SNKO ONB  VG
+    MSNKD  pmos 2.0  0.5  1 VIN  ON   SNKO
     MCP    pmos 0.5  10   1 VIN  PC   PC
     MCPOFF pmos 0.5  0.4  1 VIN  EN   PC
     MBOFF  pmos 0.5  0.4  1 VIN  EN   IB
@@ -192,7 +196,7 @@ set logic_devices [concat {
     MTL    pmos 0.4  2    1 VIN  IB   TA
     MCREFL pmos 0.4  2    1 VIN  IB   CREF
 }]
-set logic_nets {VSS BYP BYPB NAND EN ENB ONB ON NB NC TA SNK VG SRC PC IB CREF VIN}
+set logic_nets {VSS BYP BYPB NAND EN ENB ONB ON NB NC TA SNK SNKO VG SRCO SRC PC IB CREF VIN}
 
 # stage 1 mirror: the diode halves at the ends of the row, the 21x copy in two halves between them
 set stage1_devices [concat [dummy pmos 0.5 1] {

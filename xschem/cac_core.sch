@@ -9,13 +9,13 @@ C {iopin.sym} -60 1200 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -40 400 0 0 {name=p3 lab=EN}
 C {ipin.sym} -40 520 0 0 {name=p4 lab=BYP}
 C {iopin.sym} 2560 900 0 0 {name=p5 lab=CAP}
-C {opin.sym} 3880 620 0 0 {name=p6 lab=VG}
+C {opin.sym} 4250 580 0 0 {name=p6 lab=VG}
 C {ipin.sym} 1080 260 0 0 {name=p7 lab=IB}
 C {opin.sym} 2540 340 0 0 {name=p8 lab=TA}
 C {ipin.sym} 2800 600 0 0 {name=p9 lab=TB}
 C {opin.sym} 2740 520 0 0 {name=p10 lab=CREF}
-N -60 0 4200 0 {}
-N -60 1200 4200 1200 {}
+N -60 0 4300 0 {}
+N -60 1200 4300 1200 {}
 T {enable decode} 40 -190 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 130 0 0 {name=MI2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {p twice n} 128 164 0 0 0.17 0.17 {}
@@ -360,54 +360,88 @@ N 3370 960 3370 1040 {}
 C {lab_wire.sym} 3370 960 0 0 {name=l23 sig_type=std_logic lab=D2}
 N 3330 1070 3330 960 {}
 N 3330 960 3370 960 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3550 800 0 0 {name=MSNKD l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {takes the sink in bypass} 3578 834 0 0 0.17 0.17 {}
-C {lab_pin.sym} 3530 800 0 0 {name=l24 sig_type=std_logic lab=ONB}
-N 3570 770 3570 0 {}
-N 3570 800 3600 800 {}
-C {lab_pin.sym} 3600 800 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3750 1070 0 0 {name=MSNK l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {2.5x MD2} 3778 1104 0 0 0.17 0.17 {}
 N 3770 1100 3770 1200 {}
 N 3770 1100 3790 1100 {}
 N 3790 1100 3790 1070 {}
 N 3790 1070 3770 1070 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3750 800 0 0 {name=MSNKC l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {short cascode} 3778 834 0 0 0.17 0.17 {}
-C {lab_pin.sym} 3730 800 0 0 {name=l26 sig_type=std_logic lab=NC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3750 860 0 0 {name=MSNKC l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {short cascode} 3778 894 0 0 0.17 0.17 {}
+C {lab_pin.sym} 3730 860 0 0 {name=l24 sig_type=std_logic lab=NC}
 N 3370 960 3730 960 {}
 N 3730 960 3730 1070 {}
-N 3770 830 3770 920 {}
-N 3770 920 3770 1040 {}
-C {lab_wire.sym} 3770 920 0 0 {name=l27 sig_type=std_logic lab=SNK}
-N 3570 830 3570 920 {}
-N 3570 920 3770 920 {}
-N 3770 800 3800 800 {}
-C {lab_pin.sym} 3800 800 0 1 {name=l28 sig_type=std_logic lab=VSS}
+N 3770 890 3770 1040 {}
+C {lab_wire.sym} 3770 890 0 0 {name=l25 sig_type=std_logic lab=SNK}
+N 3770 860 3800 860 {}
+C {lab_pin.sym} 3800 860 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3750 130 0 0 {name=MSRC l=1u w=49u ng=49 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {49x, cancels the sink at DC} 3778 164 0 0 0.17 0.17 {}
 N 3770 100 3770 0 {}
 N 3770 100 3790 100 {}
 N 3790 100 3790 130 {}
 N 3790 130 3770 130 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3750 450 0 0 {name=MSRCC l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {short cascode} 3778 484 0 0 0.17 0.17 {}
-C {lab_pin.sym} 3730 450 0 0 {name=l29 sig_type=std_logic lab=PC}
-N 3120 350 3730 350 {}
-N 3730 350 3730 130 {}
-N 3770 160 3770 380 {}
-N 3770 380 3770 420 {}
-C {lab_wire.sym} 3770 380 0 0 {name=l30 sig_type=std_logic lab=SRC}
-N 3770 480 3770 620 {}
-N 3770 620 3770 770 {}
-N 3770 450 3800 450 {}
-C {lab_pin.sym} 3800 450 0 1 {name=l31 sig_type=std_logic lab=VIN}
-N 3770 620 3880 620 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4050 450 0 0 {name=MSRCD l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {takes the source in bypass} 4078 484 0 0 0.17 0.17 {}
-C {lab_pin.sym} 4030 450 0 0 {name=l32 sig_type=std_logic lab=ON}
-N 3770 380 4070 380 {}
-N 4070 380 4070 420 {}
-N 4070 480 4070 1200 {}
-N 4070 450 4100 450 {}
-C {lab_pin.sym} 4100 450 0 1 {name=l33 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3750 300 0 0 {name=MSRCC l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {short cascode} 3778 334 0 0 0.17 0.17 {}
+C {lab_pin.sym} 3730 300 0 0 {name=l27 sig_type=std_logic lab=PC}
+N 3120 350 3520 350 {}
+N 3520 350 3520 70 {}
+N 3520 70 3730 70 {}
+N 3730 70 3730 130 {}
+N 3770 160 3770 270 {}
+C {lab_wire.sym} 3770 160 0 0 {name=l28 sig_type=std_logic lab=SRC}
+N 3770 300 3800 300 {}
+C {lab_pin.sym} 3800 300 0 1 {name=l29 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3950 460 0 0 {name=MSRCTN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide for 8 uA at mid-rail VG} 3978 494 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4150 460 0 0 {name=MSRCTP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3950 700 0 0 {name=MSNKTN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4150 700 0 0 {name=MSNKTP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3930 460 0 0 {name=l30 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 4130 460 0 0 {name=l31 sig_type=std_logic lab=ONB}
+C {lab_pin.sym} 3930 700 0 0 {name=l32 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 4130 700 0 0 {name=l33 sig_type=std_logic lab=ONB}
+N 3970 460 4000 460 {}
+C {lab_pin.sym} 4000 460 0 1 {name=l34 sig_type=std_logic lab=VSS}
+N 4170 460 4200 460 {}
+C {lab_pin.sym} 4200 460 0 1 {name=l35 sig_type=std_logic lab=VIN}
+N 3970 700 4000 700 {}
+C {lab_pin.sym} 4000 700 0 1 {name=l36 sig_type=std_logic lab=VSS}
+N 4170 700 4200 700 {}
+C {lab_pin.sym} 4200 700 0 1 {name=l37 sig_type=std_logic lab=VIN}
+N 3770 330 3770 400 {}
+C {lab_wire.sym} 3770 330 0 0 {name=l38 sig_type=std_logic lab=SRCO}
+N 3570 400 3770 400 {}
+N 3770 400 3970 400 {}
+N 3970 400 4170 400 {}
+N 3970 400 3970 430 {}
+N 4170 400 4170 430 {}
+N 3970 490 3970 580 {}
+N 3970 580 3970 670 {}
+N 4170 490 4170 580 {}
+N 4170 580 4170 670 {}
+N 3970 580 4170 580 {}
+N 4170 580 4250 580 {}
+N 3770 830 3770 760 {}
+C {lab_wire.sym} 3770 830 0 0 {name=l39 sig_type=std_logic lab=SNKO}
+N 3470 760 3770 760 {}
+N 3770 760 3970 760 {}
+N 3970 760 4170 760 {}
+N 3970 730 3970 760 {}
+N 4170 730 4170 760 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3550 460 0 0 {name=MSRCD l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {takes the source in bypass} 3400 494 0 0 0.17 0.17 {}
+N 3570 490 3570 1200 {}
+N 3570 490 3590 490 {}
+N 3590 490 3590 460 {}
+N 3590 460 3570 460 {}
+C {lab_pin.sym} 3530 460 0 0 {name=l40 sig_type=std_logic lab=ONB}
+N 3570 430 3570 400 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3450 700 0 0 {name=MSNKD l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {takes the sink in bypass} 3300 734 0 0 0.17 0.17 {}
+N 3470 670 3470 0 {}
+N 3470 670 3490 670 {}
+N 3490 670 3490 700 {}
+N 3490 700 3470 700 {}
+C {lab_pin.sym} 3430 700 0 0 {name=l41 sig_type=std_logic lab=ON}
+N 3470 730 3470 760 {}
