@@ -215,3 +215,35 @@ The ss_cold run was made with `-D netlist=build/exp/fin4/netlist --out build/exp
 `tb/review/bias_edges.sp` (bias block alone, tt, run by hand in build/review/bias_edges with the kit's .spiceinit), with the hold current at 90 nA: BYPQ falls 8.7 to 8.9 us into the 10 us supply ramp and 1.59 to 1.77 us after EN rises, at -20, 27 and 105 C. The hold current was then halved to 45 nA, which was not rerun on this deck.
 
 `signoff sim signoff/ldo.toml modes --corner tt --samples 0` with the 45 nA hold and both drawn cells from extraction: the start-up at 20 mA settles at 1.204 V with no overshoot, and BYPQ falls about 5.5 us after EN, where VOUT is thrown up by 175 mV, as at BYP release (180 and 187 mV at 1 and 20 mA), because bypass still turns the current amplifier off. The same bench at tt on the schematic, with a current amplifier that keeps stage 1 biased in bypass and cuts its output by transmission gates, read 36 mV at EN rising and 20 mV at BYP release at 1 mA (a copy outside main, `--schematic`); that cut was not taken, because `psr` found no operating point with it.
+
+## Current amplifier core
+
+In bypass `cac_core` now keeps its bias mirrors, stage 1 and the TGE loop running from EN alone (an EN inverter gives ENB), and only the output is cut. Each cascode drain (SNKO, SRCO) reaches VG through a transmission gate, and a dump on the same drain takes the branch current while BYP is high, so CAP, the mirrors and the cascode gates keep their levels. For the 1.5 V crossing the TGE device and its CREF copy are 8 x 1 um, the common-gate pair 8 x 0.5 um, and the stage-1 diodes and their 21x and 49x copies 1 um long instead of 2 um (doc/failures/tge-headroom-1v5.md). The schematic was redrawn wired and the drawing follows it. Figures marked extracted simulate the drawn `cac_core` and `cvar_bank` from their extractions, every other block from its schematic.
+
+`signoff sim signoff/ldo.toml modes --corner CORNER --samples 0`, extracted, excursion of VOUT in mV. The first column repeats Mode changes above (schematic, amplifier off in bypass); the two earlier cuts are described in doc/failures/bypass-output-cut.md, and the second was dropped because the regulator ran at 1.951 V in bypass at ff_hot and 0.1 mA.
+
+| change | before, ss_cold / ss_hot | cascode gates cut | dumps on SNK and SRC, ss_cold | landed, ss_cold | landed, ss_hot |
+|---|---|---|---|---|---|
+| BYP high, 1 mA | -3.4 / -8.2 | -4.4 / -6.3 | -12.3 | +35.7 | +29.7 |
+| BYP high, 20 mA | -3.0 / -7.7 | -5.3 / -5.7 | -14.6 | +50.0 | +36.0 |
+| BYP low, 1 mA | +112.2 / +118.3 | -188.2 / -173.4 | +27.2 | -27.7 | -24.2 |
+| BYP low, 20 mA | +113.7 / +139.7 | -185.9 / -167.7 | -41.3 | -57.3 | -83.3 |
+| EN high, 20 mA, overshoot | 90.3 / 84.9 | not run | 102.2 | 95.4 | 66.8 |
+| detector steps on the ramp, worst | -2.2 / -2.2 | not run | -51.3 | -50.0 | -57.0 |
+
+Releasing BYP at 20 mA still misses the 50 mV target at both corners, as does the overshoot when EN rises, and the detector steps at ss_cold and ss_hot have grown from about 2 mV to 50 to 57 mV since the TGE loop gained its headroom; none of the three is mended. `modes` at tt and ff_hot was not run.
+
+`signoff sim signoff/ldo.toml tge --corner CORNER --samples 0`, extracted, worst margin in degrees over the four C_var states:
+
+| | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| before | 72.9 | 95.1 | 74.5 | 71.9 |
+| landed | 68.9 | 71.7 | 70.5 | 67.8 |
+
+The margin falls most at ss_cold, where the loop before had little gain. At the crossings (`signoff sim tb/crossings.toml tge`, schematic) the loop now has gain at ss_cold_1v5, with a worst margin of 94.3 degrees at 2.15 MHz, and 78.9 degrees at ss_cold_1v62 (97.0 before). The other crossings were not rerun.
+
+`signoff run signoff/cac_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, 9444 um2 (8840 before) and 1026 fF of extracted wiring, and `cac_gain` at 100 kHz of 48.16 at tt, 47.89 at ss_cold, 47.34 at ss_hot and 46.58 at ff_hot against 45 to 55. The phase at 100 kHz is -2.8 to -4.6 degrees, beyond the architecture's 3 degrees at tt, ss_cold and ss_hot. The second cut (dumps on SNK and SRC) had read 48.68, 47.92, 47.96 and 47.59.
+
+PSR_TEXT
+
+The planted fault of signoff/ldo.toml (tests/faults/cac_swapped_copies.patch) was remade for the redrawn sheet with the same slip, and its patched netlist differs from the clean one only in the gates of `XMM20` (D1R) and `XMSRC` (D1). Whether `spec:main_psr_tt` catches it was not run. Note that signoff/ldo.toml simulates `cac_core` from its layout, which the patch does not touch.
