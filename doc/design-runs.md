@@ -231,19 +231,19 @@ In bypass `cac_core` now keeps its bias mirrors, stage 1 and the TGE loop runnin
 | EN high, 20 mA, overshoot | 90.3 / 84.9 | not run | 102.2 | 95.4 | 66.8 |
 | detector steps on the ramp, worst | -2.2 / -2.2 | not run | -51.3 | -50.0 | -57.0 |
 
-Releasing BYP at 20 mA still misses the 50 mV target at both corners, as does the overshoot when EN rises, and the detector steps at ss_cold and ss_hot have grown from about 2 mV to 50 to 57 mV since the TGE loop gained its headroom; none of the three is mended. `modes` at tt and ff_hot was not run.
+Releasing BYP at 20 mA still misses the 50 mV target at both corners, as does the overshoot when EN rises, and the detector steps at ss_cold and ss_hot have grown from about 2 mV to 50 to 57 mV for a reason not yet found. None of the three is mended. `modes` at tt and ff_hot was not run.
 
 `signoff sim signoff/ldo.toml tge --corner CORNER --samples 0`, extracted, worst margin in degrees over the four C_var states:
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| before | 72.9 | 95.1 | 74.5 | 71.9 |
+| drawn cell before this work | 72.9 | 95.1 | 74.5 | 71.9 |
 | landed | 68.9 | 71.7 | 70.5 | 67.8 |
 
 The margin falls most at ss_cold, where the loop before had little gain. At the crossings (`signoff sim tb/crossings.toml tge`, schematic) the loop now has gain at ss_cold_1v5, with a worst margin of 94.3 degrees at 2.15 MHz, and 78.9 degrees at ss_cold_1v62 (97.0 before). The other crossings were not rerun.
 
 `signoff run signoff/cac_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, 9444 um2 (8840 before) and 1026 fF of extracted wiring, and `cac_gain` at 100 kHz of 48.16 at tt, 47.89 at ss_cold, 47.34 at ss_hot and 46.58 at ff_hot against 45 to 55. The phase at 100 kHz is -2.8 to -4.6 degrees, beyond the architecture's 3 degrees at tt, ss_cold and ss_hot. The second cut (dumps on SNK and SRC) had read 48.68, 47.92, 47.96 and 47.59.
 
-PSR_TEXT
+`signoff sim signoff/ldo.toml psr --corner tt --samples 0`, extracted, with build/nodeset.inc rebuilt for the landed circuit, gave no figure: one of its operating points failed ('timestep too small' in the transient fallback), so every `psr` row at tt is unmeasured for the landed circuit (doc/failures/psr-no-operating-point.md). The drawn cell before this work gave -44.2, -44.4, -44.0 and -42.8 dB active at 0.1, 1, 10 and 20 mA, -40.6, -40.4, -39.5 and -38.4 dB bypassed, an improvement of 3.6 to 4.5 dB and a worst of -42.76 dB, from the same command. Whether the enhancer's rejection at tt holds is therefore not shown.
 
 The planted fault of signoff/ldo.toml (tests/faults/cac_swapped_copies.patch) was remade for the redrawn sheet with the same slip, and its patched netlist differs from the clean one only in the gates of `XMM20` (D1R) and `XMSRC` (D1). Whether `spec:main_psr_tt` catches it was not run. Note that signoff/ldo.toml simulates `cac_core` from its layout, which the patch does not touch.
