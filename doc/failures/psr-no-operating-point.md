@@ -2,4 +2,4 @@
 
 With the transmission-gate output cut, the extracted `cac_core` and build/nodeset.inc rebuilt by tools/nodesets.py (which solved every load at every corner, active and bypassed), `signoff sim signoff/ldo.toml psr --corner tt --samples 0` stopped at one of its operating points: gmin and source stepping failed and the transient fallback ended with 'timestep too small'. The same command on the drawn cell before this work needed the fallback too, and finished.
 
-The cause was not looked into. The new SNKO and SRCO nodes and the four gates onto VG are the parts of the circuit that the guesses know least, because they are new.
+The cause was not looked into.
