@@ -35,6 +35,10 @@ lgate gate_bias vg 1e6
 .nodeset v(ib_cac)={vdd < 1.7 ? (hot > 0.5 ? 0.734 : 0.642) : (vdd < 1.9 ? 0.899 : 1.183)}
 .nodeset v(cap)={vdd < 1.7 ? (hot > 0.5 ? 0.591 : 0.687) : (vdd < 1.9 ? 0.619 : 0.508)}
 
+* The start-up hold capacitor is charged by a current source alone once EN is high, so at DC it
+* sits at VIN with no path to pin it, and at tt Newton's method found no point without this guess.
+.nodeset v(xbias.hold)={vdd}
+
 .control
 set num_threads=1
 if $temp > 60
