@@ -29,7 +29,7 @@ The figures below come from the schematic: every block as transistors, with the 
 | output at 1.5 V less output at 1.8 V, 20 mA (mV) | within 12 | | -0.10 | -0.05 | |
 | ground current at 0.1 mA (uA) | at most 80 | 56.8 | | | |
 
-The table predates the drawn core, the one-shot pull-down and the detector's raised third threshold. Since then `signoff sim signoff/ldo.toml step` (drawn cells from extraction) reads an undershoot of 155, 139, 192 and 189 mV at tt, ss_cold, ss_hot and ff_hot, and `psr` with both drawn cells reads a worst rejection of -42.8, -33.1, -32.5 and -40.9 dB and an enhancer gain of 3 to 6 dB at tt, ss_hot and ff_hot and below zero at ss_cold (doc/design-runs.md, sections One-shot pull-down and Cc buffer, and C_var states with both drawn cells). The output error's spread is the current amplifier's class-A output (R14), which its AC-coupled cut will remove. The enhancer rows at ss_cold, ss_hot and ff_hot wait for the C_var states and thresholds to be reset with the new error amplifier and bank (doc/design-runs.md, section Second cut). The bank alone (`signoff run signoff/cvar_bank.toml`, schematic) steps by 1.36 to 1.40 at tt, ss_cold and ff_hot.
+The table predates the drawn core, the one-shot pull-down and the detector's raised third threshold. Since then `signoff sim signoff/ldo.toml step` (drawn cells from extraction) reads an undershoot of 155, 139, 192 and 189 mV at tt, ss_cold, ss_hot and ff_hot, and `psr` with both drawn cells reads a worst rejection of -42.8, -33.1, -32.5 and -40.9 dB and an enhancer gain of 3 to 6 dB at tt, ss_hot and ff_hot and below zero at ss_cold (doc/design-runs.md, sections One-shot pull-down and Cc buffer, and C_var states with both drawn cells). With the current amplifier that stays biased in bypass, `psr` at tt reads -45.2 dB worst and an enhancer gain of 12.4, 10.2 and 6.6 dB at 1, 10 and 20 mA (section Current amplifier core); the other corners were not rerun with it. The output error's spread is the current amplifier's class-A output (R14), which its AC-coupled cut will remove. The enhancer rows at ss_cold, ss_hot and ff_hot wait for the C_var states and thresholds to be reset with the new error amplifier and bank (doc/design-runs.md, section Second cut). The bank alone (`signoff run signoff/cvar_bank.toml`, schematic) steps by 1.36 to 1.40 at tt, ss_cold and ff_hot.
 
 ## Ports
 
@@ -51,12 +51,12 @@ The table predates the drawn core, the one-shot pull-down and the detector's rai
 | `ldo_ea` | xschem | push-pull error amplifier with a cross-coupled common-gate input and class-AB tails, rest currents at VG set by a replica of the output stack, Cc of 3.5 pF into the pull-down cascode with a 15 uA buffer, an auxiliary sink, and a bounded-charge one-shot pull-down (about 28 uA for 20 ns once VFB is 25 mV low, set by rppd, re-armed after about 500 ns) |
 | `ldo_pass` | xschem | 3.6 mm PMOS pass device, rhigh divider, feedforward MIM |
 | `cac` | spice/cac.spice | current amplifier with its loop-break probe |
-| `cac_core` | xschem, drawn (layout/cac_core.tcl) | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica that cancels the DC, and CREF, a copy of the input level for the C_var bank |
+| `cac_core` | xschem, drawn (layout/cac_core.tcl) | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica that cancels the DC, and CREF, a copy of the input level for the C_var bank; in bypass stage 1 and the TGE loop stay biased and only the output is cut, by a transmission gate from each cascode drain into VG |
 | `cvar_bank` | xschem, drawn (layout/cvar_bank.tcl) | C_var: accumulation-mode PMOS units (gate on VIN, well and source-drain on the plate), a base of 12 units and sections of 5, 7 and 9, each section joined to CAP or held at CREF by a `cvar_switch` |
 | `cvar_switch` | xschem | one section's switch: a transmission gate to CAP and one to CREF, driven break-before-make by two cross-coupled NOR gates with two-inverter delays |
 | `region_det` | xschem | V_TRIG replica, three ratioed comparators with hysteresis, gated output drivers |
 
-The ports are those of the architecture, except that `cac_core` gives CREF to `cvar_bank` (ports VIN CAP CREF S1 S2 S3 VSS), because a deselected plate must sit at CAP's level and only the current amplifier knows it, and that `ldo_bias` takes BYP and gives the current amplifier BYPQ (ports VIN VSS EN IB_EA IB_CAC IB_DET BYP BYPQ), because the hold after EN is timed from the reference current. The xschem netlists are built by `make netlists` into build/netlist and are never committed. `ldo_bias`, `ldo_ea`, `ldo_pass`, `cvar_bank` and `cvar_switch` are drawn as schematics to read; `cac_core` and `region_det` are still placed as grids of devices and will be redrawn.
+The ports are those of the architecture, except that `cac_core` gives CREF to `cvar_bank` (ports VIN CAP CREF S1 S2 S3 VSS), because a deselected plate must sit at CAP's level and only the current amplifier knows it, and that `ldo_bias` takes BYP and gives the current amplifier BYPQ (ports VIN VSS EN IB_EA IB_CAC IB_DET BYP BYPQ), because the hold after EN is timed from the reference current. The xschem netlists are built by `make netlists` into build/netlist and are never committed. `ldo_bias`, `ldo_ea`, `ldo_pass`, `cac_core`, `cvar_bank` and `cvar_switch` are drawn as schematics to read; `region_det` is still placed as a grid of devices and will be redrawn.
 
 ## Use
 
@@ -75,7 +75,7 @@ Every bench works on the whole regulator except `tge` and `ea_transfer`, which d
 
 ## Layout
 
-`cvar_bank` is drawn in Magic by layout/cvar_bank.tcl from the kit's device generators; `make layout` writes build/layout/cvar_bank.gds and cac_core.gds (never committed) and `make layout-png` draws doc/cvar_bank_layout.png and doc/cac_core_layout.png. The units sit in one row of mirrored half sections (a dummy, the base and sections 1 to 3, then the same in reverse, and a dummy), each half one multi-finger device in its own n-well and guard ring, so that every section's two halves share a centroid; a section of odd count has halves one unit apart. Below them the three section switches are placed as one cell, each a row of devices with their own guard rings under a channel of metal3 tracks, and metal4 straps at the right join the tracks of each net. `cac_core` is drawn the same way by layout/cac_core.tcl in five device rows, with its matched mirrors split into equal halves placed A B B A between dummies, and its TA capacitor beside the straps. The two cells take 4265 and 8840 um2, twice the 0.006 mm2 that the architecture gives the whole core, because every device has a guard ring of its own and each row runs under a channel of its own. `signoff run signoff/cvar_bank.toml` and `signoff run signoff/cac_core.toml` check them (DRC, LVS, extraction, `cvar_steps` and `cac_gain` on the extraction, and in the bank a planted layout fault), and signoff/ldo.toml simulates the regulator with both extractions.
+`cvar_bank` is drawn in Magic by layout/cvar_bank.tcl from the kit's device generators; `make layout` writes build/layout/cvar_bank.gds and cac_core.gds (never committed) and `make layout-png` draws doc/cvar_bank_layout.png and doc/cac_core_layout.png. The units sit in one row of mirrored half sections (a dummy, the base and sections 1 to 3, then the same in reverse, and a dummy), each half one multi-finger device in its own n-well and guard ring, so that every section's two halves share a centroid; a section of odd count has halves one unit apart. Below them the three section switches are placed as one cell, each a row of devices with their own guard rings under a channel of metal3 tracks, and metal4 straps at the right join the tracks of each net. `cac_core` is drawn the same way by layout/cac_core.tcl in five device rows, with its matched mirrors split into equal halves placed A B B A between dummies, and its TA capacitor beside the straps. The two cells take 4265 and 9444 um2, twice the 0.006 mm2 that the architecture gives the whole core, because every device has a guard ring of its own and each row runs under a channel of its own. `signoff run signoff/cvar_bank.toml` and `signoff run signoff/cac_core.toml` check them (DRC, LVS, extraction, `cvar_steps` and `cac_gain` on the extraction, and in the bank a planted layout fault), and signoff/ldo.toml simulates the regulator with both extractions.
 
 ## Simulation set-up
 

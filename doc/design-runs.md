@@ -231,7 +231,7 @@ In bypass `cac_core` now keeps its bias mirrors, stage 1 and the TGE loop runnin
 | EN high, 20 mA, overshoot | 90.3 / 84.9 | not run | 102.2 | 95.4 | 66.8 |
 | detector steps on the ramp, worst | -2.2 / -2.2 | not run | -51.3 | -50.0 | -57.0 |
 
-Releasing BYP at 20 mA still misses the 50 mV target at both corners, as does the overshoot when EN rises, and the detector steps at ss_cold and ss_hot have grown from about 2 mV to 50 to 57 mV for a reason not yet found. None of the three is mended. `modes` at tt and ff_hot was not run.
+These runs were made before the bias block's start-up hold, the one-shot pull-down and the detector's raised third threshold came in, and were not repeated with them. Releasing BYP at 20 mA still misses the 50 mV target at both corners, as does the overshoot when EN rises, and the detector steps at ss_cold and ss_hot have grown from about 2 mV to 50 to 57 mV for a reason not yet found. None of the three is mended. `modes` at ff_hot was not run, and the run at tt follows below.
 
 `signoff sim signoff/ldo.toml tge --corner CORNER --samples 0`, extracted, worst margin in degrees over the four C_var states:
 
@@ -244,6 +244,29 @@ The margin falls most at ss_cold, where the loop before had little gain. At the 
 
 `signoff run signoff/cac_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, 9444 um2 (8840 before) and 1026 fF of extracted wiring, and `cac_gain` at 100 kHz of 48.16 at tt, 47.89 at ss_cold, 47.34 at ss_hot and 46.58 at ff_hot against 45 to 55. The phase at 100 kHz is -2.8 to -4.6 degrees, beyond the architecture's 3 degrees at tt, ss_cold and ss_hot. The second cut (dumps on SNK and SRC) had read 48.68, 47.92, 47.96 and 47.59.
 
-`signoff sim signoff/ldo.toml psr --corner tt --samples 0`, extracted, with build/nodeset.inc rebuilt for the landed circuit, gave no figure: one of its operating points failed ('timestep too small' in the transient fallback), so every `psr` row at tt is unmeasured for the landed circuit (doc/failures/psr-no-operating-point.md). The drawn cell before this work gave -44.2, -44.4, -44.0 and -42.8 dB active at 0.1, 1, 10 and 20 mA, -40.6, -40.4, -39.5 and -38.4 dB bypassed, an improvement of 3.6 to 4.5 dB and a worst of -42.76 dB, from the same command. Whether the enhancer's rejection at tt holds is therefore not shown.
+After the guesses for the drawn cells' nets and the 5 ns step limit came in, the same circuit was run again with build/nodeset.inc rebuilt for it (`make netlists layout`, which solved every load at every corner, active and bypassed, with no load left to the staircase's voltages). `signoff run signoff/cac_core.toml` first failed at tt with a gain of 0.42, because the bias block's start-up hold left `cac_gain` with no operating point there, and ended SIGNOFF PASS with the same four gains once the bench guessed the hold capacitor (doc/failures/cac-gain-hold-guess.md).
 
-The planted fault of signoff/ldo.toml (tests/faults/cac_swapped_copies.patch) was remade for the redrawn sheet with the same slip, and its patched netlist differs from the clean one only in the gates of `XMM20` (D1R) and `XMSRC` (D1). Whether `spec:main_psr_tt` catches it was not run. Note that signoff/ldo.toml simulates `cac_core` from its layout, which the patch does not touch.
+`signoff sim signoff/ldo.toml psr --corner tt --samples 0 --out build/psr_tt`, extracted, took 9.9 minutes. Every operating point converged by Newton's method from the guesses, with no gmin or source stepping and no transient fallback. The detector held state 0 at every load.
+
+| load (mA) | active (dB) | bypassed (dB) | improvement (dB) |
+|---|---|---|---|
+| 0.1 | -53.9 | -40.7 | 13.2 |
+| 1 | -52.9 | -40.5 | 12.4 |
+| 10 | -49.9 | -39.7 | 10.2 |
+| 20 | -45.2 | -38.6 | 6.6 |
+
+`main_psr_tt`, `psr_10ma`, `psr_10ma_stretch`, `enhancer_1ma` and `enhancer_10ma` are met at tt, and `enhancer_20ma` is missed by 1.4 dB. The bypassed figures are those of the drawn cell before this work to within 0.2 dB, so the gain of 6 to 9 dB comes from a lower floor with the enhancer active. Which change lowered it was not run. The C_var sweep, which split the floor before (section C_var states with both drawn cells), was not rerun with this cell.
+
+`signoff sim signoff/ldo.toml modes --corner tt --samples 0 --out build/modes_tt`, extracted, took 16.5 minutes with no transient fallback. Excursion of VOUT in mV:
+
+| change | 1 mA | 20 mA |
+|---|---|---|
+| BYP high | +33.2 | +59.3 |
+| BYP low | -27.1 | -32.7 |
+| EN high, overshoot | | +22.5 |
+| EN low | | +0.05 |
+
+With the whole amplifier off in bypass, the drawn cell read +180 and +187 mV at BYP release at tt, and the start-up was thrown up by 175 mV when BYPQ fell (section Start-up hold). The slow ramp made no detector step at tt (state 0 throughout). Releasing BYP and raising EN now meet the 50 mV target at tt, and taking BYP at 20 mA misses it by 9.3 mV. Its cause was not looked into.
+
+`signoff sim signoff/ldo.toml startup --corner tt --samples 0 --out build/startup_tt`, extracted, reads an output error of 7.6 mV at 0.1 mA and 6.7 mV at 20 mA after start-up, inside the 36 mV row, in 2.7 minutes. None of the run logs of `psr`, `modes` and `startup` at tt contains 'Transient op' or 'timestep too small'.
+
