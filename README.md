@@ -29,7 +29,7 @@ The figures below come from the schematic: every block as transistors, with the 
 | output at 1.5 V less output at 1.8 V, 20 mA (mV) | within 12 | | -0.10 | -0.05 | |
 | ground current at 0.1 mA (uA) | at most 80 | 56.8 | | | |
 
-The table predates the drawn core, the one-shot pull-down and the detector's raised third threshold. Since then `signoff sim signoff/ldo.toml step` (drawn cells from extraction) reads an undershoot of 155, 139, 192 and 189 mV at tt, ss_cold, ss_hot and ff_hot, and `psr` with both drawn cells reads a worst rejection of -42.8, -33.1, -32.5 and -40.9 dB and an enhancer gain of 3 to 6 dB at tt, ss_hot and ff_hot and below zero at ss_cold (doc/design-runs.md, sections One-shot pull-down and Cc buffer, and C_var states with both drawn cells). With the current amplifier that stays biased in bypass, `psr` at tt reads -45.2 dB worst and an enhancer gain of 12.4, 10.2 and 6.6 dB at 1, 10 and 20 mA (section Current amplifier core); the other corners were not rerun with it. The output error's spread is the current amplifier's class-A output (R14), which its AC-coupled cut will remove. The enhancer rows at ss_cold, ss_hot and ff_hot wait for the C_var states and thresholds to be reset with the new error amplifier and bank (doc/design-runs.md, section Second cut). The bank alone (`signoff run signoff/cvar_bank.toml`, schematic) steps by 1.36 to 1.40 at tt, ss_cold and ff_hot.
+The table predates the drawn core, the one-shot pull-down and the detector's raised third threshold. Since then `signoff sim signoff/ldo.toml step` (drawn cells from extraction) reads an undershoot of 155, 139, 192 and 189 mV at tt, ss_cold, ss_hot and ff_hot, and `psr` with both drawn cells reads a worst rejection of -42.8, -33.1, -32.5 and -40.9 dB and an enhancer gain of 3 to 6 dB at tt, ss_hot and ff_hot and below zero at ss_cold (doc/design-runs.md, sections One-shot pull-down and Cc buffer, and C_var states with both drawn cells). With the current amplifier that stays biased in bypass, `psr` reads a worst rejection of -45.2 dB at tt and -41.2 dB at ss_cold, and an enhancer gain of 12.4, 10.2 and 6.6 dB at 1, 10 and 20 mA at tt and 6.9, 4.0 and 15.9 dB at ss_cold (section Current amplifier core); ss_hot and ff_hot were not rerun with it. The output error's spread is the current amplifier's class-A output (R14), which its AC-coupled cut will remove. The enhancer rows at ss_cold, ss_hot and ff_hot wait for the C_var states and thresholds to be reset with the new error amplifier and bank (doc/design-runs.md, section Second cut). The bank alone (`signoff run signoff/cvar_bank.toml`, schematic) steps by 1.36 to 1.40 at tt, ss_cold and ff_hot.
 
 ## Ports
 

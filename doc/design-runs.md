@@ -257,6 +257,17 @@ After the guesses for the drawn cells' nets and the 5 ns step limit came in, the
 
 `main_psr_tt`, `psr_10ma`, `psr_10ma_stretch`, `enhancer_1ma` and `enhancer_10ma` are met at tt, and `enhancer_20ma` is missed by 1.4 dB. The bypassed figures are those of the drawn cell before this work to within 0.2 dB, so the gain of 6 to 9 dB comes from a lower floor with the enhancer active. Which change lowered it was not run. The C_var sweep, which split the floor before (section C_var states with both drawn cells), was not rerun with this cell.
 
+`signoff sim signoff/ldo.toml psr --corner ss_cold --samples 0 --out build/psr_ss_cold`, extracted, took 9.8 minutes, again without stepping or the fallback. The detector held state 0 up to 10 mA and state 1 at 20 mA.
+
+| load (mA) | active (dB) | bypassed (dB) | improvement (dB) |
+|---|---|---|---|
+| 0.1 | -45.7 | -38.8 | 6.9 |
+| 1 | -45.5 | -38.6 | 6.9 |
+| 10 | -41.2 | -37.3 | 4.0 |
+| 20 | -51.0 | -35.1 | 15.9 |
+
+`main_psr`, `psr_10ma`, `psr_10ma_stretch` and `enhancer_20ma` are met at ss_cold, and `enhancer_1ma` and `enhancer_10ma` are missed by 1.1 and 4.0 dB. Before, ss_cold read an improvement of -5.2, -5.0, -4.2 and 0.2 dB and a worst of -33.1 dB, because CAP carried 18.5 % of the supply ripple there and the C_var null moved to 60 to 73 fF. Whether the TGE loop's new gain at ss_cold is what lowered that share was not run.
+
 `signoff sim signoff/ldo.toml modes --corner tt --samples 0 --out build/modes_tt`, extracted, took 16.5 minutes with no transient fallback. Excursion of VOUT in mV:
 
 | change | 1 mA | 20 mA |
