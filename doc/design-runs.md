@@ -243,3 +243,68 @@ The row "before" comes from the same bench on the netlist without the soft start
 
 `signoff sim tb/crossings.toml ea_transfer --corner ss_cold_1v5 --samples 0` (slow MOS, -20 C and 1.5 V, where the ramp devices have the least gate drive to keep them off) gives the same gate current at -100, -30, -10, 0, 10, 30 and 100 mV of error with and without the soft start to within 1 nA (-12.25, -3.67, -0.74, -0.01, 0.68, 1.92 and 4.22 uA). The run without it was made by hand in a copy of the run folder with the earlier `ldo_ea` netlist. `signoff sim signoff/ldo.toml iq --corner tt --samples 0` reads 71.82 uA of ground current with and without the soft start. `loop`, `psr`, `dc`, `line` and `modes` were not rerun. Because RAMP now follows EN, `modes` will also see the soft start at EN rising.
 
+## Current amplifier core
+
+In bypass `cac_core` now keeps its bias mirrors, stage 1 and the TGE loop running from EN alone (an EN inverter gives ENB), and only the output is cut. Each cascode drain (SNKO, SRCO) reaches VG through a transmission gate, and a dump on the same drain takes the branch current while BYP is high, so CAP, the mirrors and the cascode gates keep their levels. For the 1.5 V crossing the TGE device and its CREF copy are 8 x 1 um, the common-gate pair 8 x 0.5 um, and the stage-1 diodes and their 21x and 49x copies 1 um long instead of 2 um (doc/failures/tge-headroom-1v5.md). The schematic was redrawn wired and the drawing follows it. Figures marked extracted simulate the drawn `cac_core` and `cvar_bank` from their extractions, every other block from its schematic.
+
+`signoff sim signoff/ldo.toml modes --corner CORNER --samples 0`, extracted, excursion of VOUT in mV. The first column repeats Mode changes above (schematic, amplifier off in bypass); the two earlier cuts are described in doc/failures/bypass-output-cut.md, and the second was dropped because the regulator ran at 1.951 V in bypass at ff_hot and 0.1 mA.
+
+| change | before, ss_cold / ss_hot | cascode gates cut | dumps on SNK and SRC, ss_cold | landed, ss_cold | landed, ss_hot |
+|---|---|---|---|---|---|
+| BYP high, 1 mA | -3.4 / -8.2 | -4.4 / -6.3 | -12.3 | +35.7 | +29.7 |
+| BYP high, 20 mA | -3.0 / -7.7 | -5.3 / -5.7 | -14.6 | +50.0 | +36.0 |
+| BYP low, 1 mA | +112.2 / +118.3 | -188.2 / -173.4 | +27.2 | -27.7 | -24.2 |
+| BYP low, 20 mA | +113.7 / +139.7 | -185.9 / -167.7 | -41.3 | -57.3 | -83.3 |
+| EN high, 20 mA, overshoot | 90.3 / 84.9 | not run | 102.2 | 95.4 | 66.8 |
+| detector steps on the ramp, worst | -2.2 / -2.2 | not run | -51.3 | -50.0 | -57.0 |
+
+These runs were made before the bias block's start-up hold, the one-shot pull-down and the detector's raised third threshold came in, and were not repeated with them. Releasing BYP at 20 mA still misses the 50 mV target at both corners, as does the overshoot when EN rises, and the detector steps at ss_cold and ss_hot have grown from about 2 mV to 50 to 57 mV for a reason not yet found. None of the three is mended. `modes` at ff_hot was not run, and the run at tt follows below.
+
+`signoff sim signoff/ldo.toml tge --corner CORNER --samples 0`, extracted, worst margin in degrees over the four C_var states:
+
+| | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| drawn cell before this work | 72.9 | 95.1 | 74.5 | 71.9 |
+| landed | 68.9 | 71.7 | 70.5 | 67.8 |
+
+The margin falls most at ss_cold, where the loop before had little gain. At the crossings (`signoff sim tb/crossings.toml tge`, schematic) the loop now has gain at ss_cold_1v5, with a worst margin of 94.3 degrees at 2.15 MHz, and 78.9 degrees at ss_cold_1v62 (97.0 before). The other crossings were not rerun.
+
+`signoff run signoff/cac_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, 9444 um2 (8840 before) and 1026 fF of extracted wiring, and `cac_gain` at 100 kHz of 48.16 at tt, 47.89 at ss_cold, 47.34 at ss_hot and 46.58 at ff_hot against 45 to 55. The phase at 100 kHz is -2.8 to -4.6 degrees, beyond the architecture's 3 degrees at tt, ss_cold and ss_hot. The second cut (dumps on SNK and SRC) had read 48.68, 47.92, 47.96 and 47.59.
+
+After the guesses for the drawn cells' nets and the 5 ns step limit came in, the same circuit was run again with build/nodeset.inc rebuilt for it (`make netlists layout`, which solved every load at every corner, active and bypassed, with no load left to the staircase's voltages). `signoff run signoff/cac_core.toml` first failed at tt with a gain of 0.42, because the bias block's start-up hold left `cac_gain` with no operating point there, and ended SIGNOFF PASS with the same four gains once the bench guessed the hold capacitor (doc/failures/cac-gain-hold-guess.md).
+
+`signoff sim signoff/ldo.toml psr --corner tt --samples 0 --out build/psr_tt`, extracted, took 9.9 minutes. Every operating point converged by Newton's method from the guesses, with no gmin or source stepping and no transient fallback. The detector held state 0 at every load.
+
+| load (mA) | active (dB) | bypassed (dB) | improvement (dB) |
+|---|---|---|---|
+| 0.1 | -53.9 | -40.7 | 13.2 |
+| 1 | -52.9 | -40.5 | 12.4 |
+| 10 | -49.9 | -39.7 | 10.2 |
+| 20 | -45.2 | -38.6 | 6.6 |
+
+`main_psr_tt`, `psr_10ma`, `psr_10ma_stretch`, `enhancer_1ma` and `enhancer_10ma` are met at tt, and `enhancer_20ma` is missed by 1.4 dB. The bypassed figures are those of the drawn cell before this work to within 0.2 dB, so the gain of 6 to 9 dB comes from a lower floor with the enhancer active. Which change lowered it was not run. The C_var sweep, which split the floor before (section C_var states with both drawn cells), was not rerun with this cell.
+
+`signoff sim signoff/ldo.toml psr --corner ss_cold --samples 0 --out build/psr_ss_cold`, extracted, took 9.8 minutes, again without stepping or the fallback. The detector held state 0 up to 10 mA and state 1 at 20 mA.
+
+| load (mA) | active (dB) | bypassed (dB) | improvement (dB) |
+|---|---|---|---|
+| 0.1 | -45.7 | -38.8 | 6.9 |
+| 1 | -45.5 | -38.6 | 6.9 |
+| 10 | -41.2 | -37.3 | 4.0 |
+| 20 | -51.0 | -35.1 | 15.9 |
+
+`main_psr`, `psr_10ma`, `psr_10ma_stretch` and `enhancer_20ma` are met at ss_cold, and `enhancer_1ma` and `enhancer_10ma` are missed by 1.1 and 4.0 dB. Before, ss_cold read an improvement of -5.2, -5.0, -4.2 and 0.2 dB and a worst of -33.1 dB, because CAP carried 18.5 % of the supply ripple there and the C_var null moved to 60 to 73 fF. Whether the TGE loop's new gain at ss_cold is what lowered that share was not run.
+
+`signoff sim signoff/ldo.toml modes --corner tt --samples 0 --out build/modes_tt`, extracted, took 16.5 minutes with no transient fallback. Excursion of VOUT in mV:
+
+| change | 1 mA | 20 mA |
+|---|---|---|
+| BYP high | +33.2 | +59.3 |
+| BYP low | -27.1 | -32.7 |
+| EN high, overshoot | | +22.5 |
+| EN low | | +0.05 |
+
+With the whole amplifier off in bypass, the drawn cell read +180 and +187 mV at BYP release at tt, and the start-up was thrown up by 175 mV when BYPQ fell (section Start-up hold). The slow ramp made no detector step at tt (state 0 throughout). Releasing BYP and raising EN now meet the 50 mV target at tt, and taking BYP at 20 mA misses it by 9.3 mV. Its cause was not looked into.
+
+`signoff sim signoff/ldo.toml startup --corner tt --samples 0 --out build/startup_tt`, extracted, reads an output error of 7.6 mV at 0.1 mA and 6.7 mV at 20 mA after start-up, inside the 36 mV row, in 2.7 minutes. None of the run logs of `psr`, `modes` and `startup` at tt contains 'Transient op' or 'timestep too small'.
+
