@@ -90,7 +90,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R15
      - Releasing BYP at 20 mA at ss_hot throws VOUT from 1.192 to 1.429 V, because bypass drains CAP and the amplifier recharges C_var through its gain.
      - a mode change that no row saw
-     - Open. Bypass now keeps stage 1, the TGE loop and CAP biased and cuts only the output, by a transmission gate from each cascode drain into VG. With the drawn cell at tt, releasing BYP moves VOUT by -27.1 and -32.7 mV at 1 and 20 mA (180 to 187 mV with the whole amplifier off) and EN rising by 22.5 mV, but taking BYP at 20 mA throws it up by 59.3 mV. The other corners were not rerun with the bias block's hold (doc/failures/quiet-bypass-not-taken.md).
+     - Open. Bypass now keeps stage 1, the TGE loop and CAP biased and cuts only the output, by a transmission gate from each cascode drain into VG. With the drawn cell at tt, releasing BYP moves VOUT by -27.1 and -32.7 mV at 1 and 20 mA (180 to 187 mV with the whole amplifier off) and EN rising by 22.5 mV, but taking BYP at 20 mA throws it up by 59.3 mV. At ss_cold, releasing BYP at 20 mA throws VOUT up by 116.0 mV. ss_hot and ff_hot were not rerun with the bias block's hold (doc/failures/quiet-bypass-not-taken.md).
      - ``make modes`` (BYP both ways at 1 and 20 mA, EN both ways at 20 mA, a slow load ramp)
    * - R16
      - Each detector step at constant load dips VOUT by 48 to 73 mV, because a deselected plate sits at VIN.

@@ -279,5 +279,16 @@ After the guesses for the drawn cells' nets and the 5 ns step limit came in, the
 
 With the whole amplifier off in bypass, the drawn cell read +180 and +187 mV at BYP release at tt, and the start-up was thrown up by 175 mV when BYPQ fell (section Start-up hold). The slow ramp made no detector step at tt (state 0 throughout). Releasing BYP and raising EN now meet the 50 mV target at tt, and taking BYP at 20 mA misses it by 9.3 mV. Its cause was not looked into.
 
-`signoff sim signoff/ldo.toml startup --corner tt --samples 0 --out build/startup_tt`, extracted, reads an output error of 7.6 mV at 0.1 mA and 6.7 mV at 20 mA after start-up, inside the 36 mV row, in 2.7 minutes. None of the run logs of `psr`, `modes` and `startup` at tt contains 'Transient op' or 'timestep too small'.
+`signoff sim signoff/ldo.toml modes --corner ss_cold --samples 0 --out build/modes_ss_cold_new`, extracted, took 20.9 minutes with no transient fallback:
+
+| change | 1 mA | 20 mA |
+|---|---|---|
+| BYP high | +32.3 | +46.6 |
+| BYP low | -25.8 | +116.0 |
+| EN high, overshoot | | +14.9 |
+| EN low | | +0.07 |
+
+The slow ramp made 2 detector steps (highest state 1), the worst moving VOUT by -50.2 mV. With the start-up hold the EN overshoot fell from 95.4 to 14.9 mV, but releasing BYP at 20 mA now throws VOUT up by 116.0 mV, where the run before the hold read -57.3 mV. Its cause was not looked into. Note that 20 mA is the one load at ss_cold where the detector holds state 1.
+
+`signoff sim signoff/ldo.toml startup --corner tt --samples 0 --out build/startup_tt`, extracted, reads an output error of 7.6 mV at 0.1 mA and 6.7 mV at 20 mA after start-up, inside the 36 mV row, in 2.7 minutes. None of the run logs of `psr`, `modes` and `startup` at tt, or of `psr` and `modes` at ss_cold, contains 'Transient op' or 'timestep too small'.
 

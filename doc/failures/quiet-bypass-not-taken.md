@@ -16,4 +16,4 @@ The same work found why the TGE loop has no gain at ss, -20 C and 1.5 V: the sta
 
 Neither stop was caused by the cut. tools/nodesets.py gave no guesses for the nets inside the drawn cells (doc/failures/drawn-cell-guesses.md), and the one-shot in `ldo_ea` stopped transients that took 20 ns steps (doc/failures/enb-timestep.md). With both mended, the third cut and the 1.5 V sizes were taken unchanged. build/nodeset.inc was rebuilt for them and solved every load at every corner, active and bypassed. `signoff run signoff/cac_core.toml` ended SIGNOFF PASS once `cac_gain` guessed the bias block's hold capacitor (doc/failures/cac-gain-hold-guess.md).
 
-At tt, extracted, `psr` then converged at every operating point without the transient fallback and read -45.2 dB worst with an improvement of 13.2, 12.4, 10.2 and 6.6 dB at 0.1, 1, 10 and 20 mA, and at ss_cold -41.2 dB worst with 6.9, 6.9, 4.0 and 15.9 dB. `modes` read -27.1 and -32.7 mV at BYP release at 1 and 20 mA and 22.5 mV at EN rising, but +59.3 mV when BYP is taken at 20 mA, which still misses the 50 mV target. The runs are recorded in doc/design-runs.md, section Current amplifier core. The drain dump near the gate's level, the detector steps on the ramp at ss_cold and ss_hot, and the ratio mismatch of the shorter mirrors are still open.
+At tt, extracted, `psr` then converged at every operating point without the transient fallback and read -45.2 dB worst with an improvement of 13.2, 12.4, 10.2 and 6.6 dB at 0.1, 1, 10 and 20 mA, and at ss_cold -41.2 dB worst with 6.9, 6.9, 4.0 and 15.9 dB. `modes` read -27.1 and -32.7 mV at BYP release at 1 and 20 mA and 22.5 mV at EN rising, but +59.3 mV when BYP is taken at 20 mA, which still misses the 50 mV target. At ss_cold `modes` read 14.9 mV at EN rising and -25.8 mV at release at 1 mA, but +116.0 mV at release at 20 mA, where the detector holds state 1 and the run before the start-up hold had read -57.3 mV. Why the sign and size changed was not looked into. The runs are recorded in doc/design-runs.md, section Current amplifier core. The drain dump near the gate's level, the detector steps on the ramp at ss_cold and ss_hot, and the ratio mismatch of the shorter mirrors are still open.
