@@ -4,4 +4,4 @@
 
 Fix: tools/nodesets.py guesses every net of the drawn cells under its extracted name and leaves out only devices' inner nodes.
 
-With those guesses every operating point of `psr` at the four corners converges at once with the enhancer active, and at ss_hot and ff_hot in bypass too (one operating point and AC point a corner, mode and load, on copies of the `psr` deck). With BYP high at tt and ss_cold the points still need the transient fallback (about 40 s each), and the exact solution given as guesses does not help. Comparing the fallback's solution with one taken with a 1 pS shunt on every node shows why: in bypass the powered-down current amplifier's SRC, D1 and D1R, the region detector's NAND midpoints G1N to G3N and its hysteresis legs HYS1 to HYS3 sit between devices that are all off, so they have no DC path and their levels are set by leakage alone. The shunt mends ss_cold but not tt. The current amplifier that keeps stage 1 biased in bypass removes the first group; the detector's nodes need switches to a rail in bypass. Until then those points keep the fallback, listed in signoff/pending.
+With those guesses every operating point of `psr` at the four corners converges at once with the enhancer active, and at ss_hot and ff_hot in bypass too (one operating point and AC point a corner, mode and load, on copies of the `psr` deck). With BYP high at tt and ss_cold the points still need the transient fallback (about 40 s each), and the exact solution given as guesses does not help. Comparing the fallback's solution with one taken with a 1 pS shunt on every node shows why: in bypass the powered-down current amplifier's SRC, D1 and D1R, the region detector's NAND midpoints G1N to G3N and its hysteresis legs HYS1 to HYS3 sit between devices that are all off, so they have no DC path and their levels are set by leakage alone. The shunt mends ss_cold but not tt. Given a 1 GOhm path to ground at SRC, D1 and D1R alone (on a copy of the deck), the bypassed points at tt and ss_cold converged at once, so the current amplifier's nodes were the cause and the detector's were not. The current amplifier that keeps stage 1 biased in bypass gives those nodes a DC path, and with it `psr` at tt and ss_cold and `loop` at tt ran with no transient fallback.
