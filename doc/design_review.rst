@@ -110,7 +110,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R19
      - Half of the ``dc`` samples and ``line`` at ss_cold find no operating point, and the AC benches lean on the transient fallback.
      - blocks ``output_error_*``, ``dropout_line``
-     - ``dc``, ``line``, ``iq`` and ``startup`` are transients from zero supply; the AC benches take guesses solved at each corner, load and mode (doc/failures/operating-point-guesses.md).
+     - ``dc``, ``line``, ``iq`` and ``startup`` are transients from zero supply; the AC benches take guesses solved at each corner, load and mode (doc/failures/operating-point-guesses.md). The drawn cells' nets are guessed under their extracted names (doc/failures/drawn-cell-guesses.md), and every transient that meets the one-shot's trip takes at most 5 ns a step, because longer steps across it stopped 5 of 30 ``dc`` samples at tt (doc/failures/enb-timestep.md).
      - the whole CI: every sample gives a figure, and the transient-fallback notes are counted in doc/design-runs.md
    * - R20
      - A balanced current amplifier at 2 uA cannot be both matched and fast.
