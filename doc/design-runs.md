@@ -319,3 +319,37 @@ The slow ramp made 2 detector steps (highest state 1), the worst moving VOUT by 
 
 `signoff sim signoff/ldo.toml startup --corner tt --samples 0 --out build/startup_tt`, extracted, reads an output error of 7.6 mV at 0.1 mA and 6.7 mV at 20 mA after start-up, inside the 36 mV row, in 2.7 minutes. None of the run logs of `psr`, `modes` and `startup` at tt, or of `psr` and `modes` at ss_cold, contains 'Transient op' or 'timestep too small'.
 
+
+## Every corner with the current amplifier that stays biased
+
+These runs simulate the circuit of the section above (drawn `cac_core` and `cvar_bank` from their extractions, every other block from its schematic) with build/nodeset.inc rebuilt by `make netlists layout`, one bench at one corner each: `signoff sim signoff/ldo.toml BENCH --corner C --samples 0 --out build/s_BENCH_C`. None of their logs contains 'Transient op' or 'timestep too small'.
+
+`loop`, phase margin in degrees at each load, enhancer active and bypassed. Each corner took about 51 s.
+
+| load (mA) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0.1 | 59.3 / 48.8 | 63.3 / 60.4 | 65.3 / 64.0 | 57.4 / 46.8 |
+| 0.3 | 70.8 / 68.9 | 66.7 / 66.3 | 68.5 / 68.6 | 72.4 / 70.9 |
+| 1 | 64.8 / 64.4 | 59.3 / 59.2 | 60.3 / 60.3 | 71.4 / 71.3 |
+| 2 | 60.1 / 59.8 | 55.3 / 55.2 | 56.0 / 56.1 | 66.3 / 66.2 |
+| 3 | 57.9 / 57.7 | 53.6 / 53.6 | 54.6 / 54.6 | 63.6 / 63.5 |
+| 5 | 56.0 / 55.8 | 52.9 / 52.7 | 54.6 / 54.4 | 61.0 / 61.0 |
+| 10 | 55.7 / 55.5 | 55.7 / 55.5 | 60.7 / 60.0 | 59.5 / 59.4 |
+| 20 | 60.4 / 60.0 | 69.4 / 69.0 | 84.7 / 82.6 | 61.6 / 61.3 |
+
+`phase_margin` (at least 45 degrees) is met at every corner, with a worst of 48.8, 52.7, 54.4 and 46.8 degrees. The 48-degree target is missed at ff_hot only, at 0.1 mA with the enhancer bypassed, where the margin was 46.8 degrees before this cell as well (doc/failures/phase-margin-ff-hot-light-load.md).
+
+`step`, 0.1 to 20 mA in 500 ns, in mV, with the peak sink of VG and the time at which the pass current meets the load:
+
+| corner | undershoot | overshoot after the step | settled error | ringing at the end | gate sink peak (uA) | pass meets load (ns) | state at the end | run time (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 159.0 | 2.6 | 6.7 | 0 | 86.0 | 37.0 | 0 | 106 |
+| ss_cold | 141.1 | 6.2 | 2.4 | 0 | 79.4 | 34.7 | 1 | 86 |
+| ss_hot | 195.2 | 0.5 | 12.4 | 0 | 74.3 | 40.6 | 2 | 132 |
+| ff_hot | 194.0 | 2.4 | 13.9 | 0 | 93.3 | 39.1 | 0 | 123 |
+
+`undershoot` (at most 200 mV) is met at every corner. The 170 mV target is missed at ss_hot and ff_hot, by 25 and 24 mV, and overshoot stays under its 50 mV target at every corner.
+
+`tge`, worst margin over the four C_var states: 68.9, 71.7, 70.5 and 67.8 degrees at tt, ss_cold, ss_hot and ff_hot, as in the section above. `line` at 20 mA, output at 1.5 V less output at 1.8 V: -1.51 mV at ss_cold (1.2032 and 1.2017 V) and -1.39 mV at ss_hot, against 12 mV. `startup`, output error after start-up at 0.1 and 20 mA: 7.6 and 6.7 mV at tt, 3.0 and 2.4 at ss_cold, 14.9 and 12.4 at ss_hot, 17.0 and 13.9 at ff_hot. At ss_hot and ff_hot the nominal error is above the 10 mV that the design review asks of nominal `dc`. Its cause was not looked into, and it is not mended.
+
+The power-up peak of VOUT, read from `startup`'s own output, is 1.203 to 1.217 V at every corner and both loads, so the second throw of doc/failures/power-up-overshoot.md is gone with this cell.

@@ -11,4 +11,13 @@ The first throw is mended by a soft start in the error amplifier. A PMOS from IB
 
 With the soft start, `signoff sim signoff/ldo.toml startup --corner C --samples 0` (schematic, drawn cells from extraction) reaches 1.199 V at 12.26 us at tt and 0.1 mA with no overshoot, against 1.616 V at 10.0 us before. When the amplifier wakes, VOUT still rises to 0.7 to 0.8 V at 0.1 mA ahead of the ramp at every corner, because VG has sunk below its rest level while the bias came up, and then it follows the ramp. The figures of every corner are in doc/design-runs.md, section Soft start.
 
-The second throw is not mended. It goes with the quiet bypass (a current amplifier whose first stage stays biased while only its output is cut, doc/failures/quiet-bypass-not-taken.md), and it still sets the peaks above. At ss_hot and ff_hot CAP's recharge starts before the ramp has arrived, so the two overlap.
+The second throw is mended by the current amplifier that keeps stage 1 and its TGE loop biased in bypass and cuts only its output (doc/failures/bypass-output-cut.md). CAP now holds its level through the hold, so there is no recharge current for the amplifier to put into VG when the hold releases. `signoff sim signoff/ldo.toml startup --corner C --samples 0 --out build/s_startup_C` (schematic, drawn cells from extraction), with the peak of VOUT read from the bench's own output, reaches:
+
+| corner | peak at 0.1 mA (V) | peak at 20 mA (V) |
+|---|---|---|
+| tt | 1.2077 | 1.2067 |
+| ss_cold | 1.2033 | 1.2081 |
+| ss_hot | 1.2149 | 1.2125 |
+| ff_hot | 1.2170 | 1.2139 |
+
+Each peak is the settled output plus less than 3 mV, so neither throw is left.
