@@ -353,3 +353,17 @@ These runs simulate the circuit of the section above (drawn `cac_core` and `cvar
 `tge`, worst margin over the four C_var states: 68.9, 71.7, 70.5 and 67.8 degrees at tt, ss_cold, ss_hot and ff_hot, as in the section above. `line` at 20 mA, output at 1.5 V less output at 1.8 V: -1.51 mV at ss_cold (1.2032 and 1.2017 V) and -1.39 mV at ss_hot, against 12 mV. `startup`, output error after start-up at 0.1 and 20 mA: 7.6 and 6.7 mV at tt, 3.0 and 2.4 at ss_cold, 14.9 and 12.4 at ss_hot, 17.0 and 13.9 at ff_hot. At ss_hot and ff_hot the nominal error is above the 10 mV that the design review asks of nominal `dc`. Its cause was not looked into, and it is not mended.
 
 The power-up peak of VOUT, read from `startup`'s own output, is 1.203 to 1.217 V at every corner and both loads, so the second throw of doc/failures/power-up-overshoot.md is gone with this cell.
+
+`signoff sim signoff/ldo.toml modes --corner C --samples 0 --out build/s_modes_C`, extracted, at ss_hot and ff_hot (about 13 minutes each, no transient fallback), with tt and ss_cold from the section above. Excursion of VOUT in mV:
+
+| change | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| BYP high, 1 mA | +33.2 | +32.3 | +26.8 | +33.4 |
+| BYP high, 20 mA | +59.3 | +46.6 | +33.7 | +65.8 |
+| BYP low, 1 mA | -27.1 | -25.8 | -22.3 | +34.5 |
+| BYP low, 20 mA | -32.7 | +116.0 | +84.6 | -34.9 |
+| EN high, overshoot | +22.5 | +14.9 | +0.01 | +4.5 |
+| EN low | +0.05 | +0.07 | +0.04 | +0.05 |
+| detector steps on the slow ramp, worst | none | -50.2 | -58.3 | none |
+
+At ss_hot the ramp stepped from state 0 to 1 at 59.0 us (-58.3 mV), 1 to 2 at 91.1 us (-55.4 mV), and back down at 188.0 and 217.0 us (-7.3 and +7.6 mV). The steps up and the release of BYP at 20 mA at the two slow corners, the only places where a section of C_var is joined to CAP, are the largest throws, which points at the charge that a section's switch puts into CAP, multiplied by the amplifier's gain of 50; that has not been measured. Taking BYP at 20 mA at tt and ff_hot misses the target by 9 to 16 mV, for a reason not looked into.
