@@ -179,6 +179,18 @@ The gate alone needs the same 17 to 19 fF at 1 mA at all three corners, so the p
 
 The TGE loop of the current amplifier has no gain at slow MOS, -20 C and 1.5 V, so the enhancer stops working there; 1.5 V is inside the input range, though every rejection row is judged from 1.62 V. It is not mended yet and is kept in signoff/pending as a case. The `cac_gain` bench holds the gate at a level chosen per corner of the lock, so at the crossings it finds no operating point (ss_cold_1v5, ss_bcs) or runs at another load (ff_hot_1v62 at 3.9 mA, ff_wcs at 2.4 mA); its figures there say only that the gain stays near 49.
 
+`make crossings` was run again with the current amplifier that stays biased in bypass (schematic of every block, on the netlists of `make netlists`), after the configuration took the `rshunt=1e12` option that signoff/cac_core.toml already had, without which `cac_gain` found no operating point at ss_cold_1v5, ss_cold_1v62 and ss_bcs (ngspice's last iterate held NaN in the bias block). `cac_gain` at those three corners comes from `signoff sim tb/crossings.toml cac_gain --corner ss_cold_1v5,ss_cold_1v62,ss_bcs` with the option, the rest from `make crossings` before it.
+
+| bench | ss_cold_1v5 | ss_cold_1v62 | ff_hot_1v62 | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| `startup`, output error at 0.1 mA (mV) | 5.0 | 5.2 | 17.2 | 9.9 | 8.7 |
+| `ea_transfer`, gate current at 0, +10, +100 mV (uA) | -0.01, 0.68, 4.22 | -0.03, 0.71, 4.54 | -0.09, 0.52, 4.38 | -0.05, 0.70, 5.21 | -0.22, 0.65, 4.44 |
+| `tge`, worst margin (deg) | 94.3 | 78.9 | 74.2 | 74.8 | 75.5 |
+| `cac_gain` at 100 kHz | 48.4 (at 0.06 mA) | 48.6 (at 1.0 mA) | 49.1 (at 3.9 mA) | 48.4 (at 0.32 mA) | 49.2 (at 2.4 mA) |
+| `cvar_steps`, smallest step | 1.358 | 1.358 | 1.360 | 1.360 | 1.360 |
+
+Every block now works at every crossing: the TGE loop has gain at ss_cold_1v5, and no crossing misses a row's limit (`startup` within 36 mV, `tge_stability` at least 45 degrees, `cac_gain` 45 to 55, `cvar_steps` at least 1.2), so no crossing is kept in signoff/pending. The gate of `cac_gain` is still held at the level of the nearest locked corner, so its load moves from 0.06 to 3.9 mA across the crossings.
+
 ## One-shot pull-down and Cc buffer
 
 The error amplifier now has a bounded-charge pull-down on VG beside the auxiliary sink. A PMOS pair compares VFB with VREF, with 6.2 kOhm of rppd in the source of the VFB-gated device and 8 uA of tail from IB, so it balances when VFB is 25 mV below VREF (half the tail across the resistor). Because IB is the sum of the bias block's rising and falling branches, both referred to rppd, that drop follows only the resistor's 170 ppm/K. A PMOS cascode with its gate on VSS keeps the large input device's drain off the mirror output, and one common-source stage drives a NOR gate whose second input is a timer capacitor. The gate's output switches a 28 uA mirror onto VG until the timer charges (about 20 ns), and the timer bleeds for about 500 ns before the next pulse is allowed. At rest the pulse is low and the sink carries no current, so G_m is that of the input stage alone. The Cc buffer's rest was raised from 10 to 15 uA (the replica from 2 to 3 uA) for the light-load margin at ff_hot, with the pull-down rest source 0.4 % narrow to hold the output error (doc/failures/phase-margin-ff-hot-light-load.md). The earlier attempts are in doc/failures/one-shot-late-and-heavy.md.
