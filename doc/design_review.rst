@@ -15,7 +15,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R1
      - A 0.1 to 20 mA step in 500 ns drains 100 pF within about 32 ns, before a class-AB output with a small rest current has moved the gate.
      - blocks ``undershoot``
-     - 6 uA of fixed rest current in each output branch, Cc on the ground-referred output cascode, feedforward capacitor on the divider, and a bounded-charge one-shot pull-down in ``ldo_ea``. ``step`` reads 155, 139, 192 and 189 mV at tt, ss_cold, ss_hot and ff_hot (doc/design-runs.md, section One-shot pull-down and Cc buffer), so the row is met; the 170 mV target of the design is missed at ss_hot and ff_hot.
+     - 6 uA of fixed rest current in each output branch, Cc on the ground-referred output cascode, feedforward capacitor on the divider, and a bounded-charge one-shot pull-down in ``ldo_ea``. With the current amplifier that stays biased in bypass, ``step`` reads 159, 141, 195 and 194 mV at tt, ss_cold, ss_hot and ff_hot (doc/design-runs.md, section Every corner with the current amplifier that stays biased), so the row is met; the 170 mV target of the design is missed at ss_hot and ff_hot.
      - row ``undershoot``; ``make review-r1`` (undershoot, peak gate sink, time at which the supply current meets the load)
    * - R2
      - Cc into a follower-driven common-gate node loses its lead, and on the other node makes a right-half-plane zero.
@@ -90,7 +90,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R15
      - Releasing BYP at 20 mA at ss_hot throws VOUT from 1.192 to 1.429 V, because bypass drains CAP and the amplifier recharges C_var through its gain.
      - a mode change that no row saw
-     - Open. Bypass now keeps stage 1, the TGE loop and CAP biased and cuts only the output, by a transmission gate from each cascode drain into VG. With the drawn cell at tt, releasing BYP moves VOUT by -27.1 and -32.7 mV at 1 and 20 mA (180 to 187 mV with the whole amplifier off) and EN rising by 22.5 mV, but taking BYP at 20 mA throws it up by 59.3 mV. At ss_cold, releasing BYP at 20 mA throws VOUT up by 116.0 mV. ss_hot and ff_hot were not rerun with the bias block's hold (doc/failures/quiet-bypass-not-taken.md).
+     - Open. Bypass now keeps stage 1, the TGE loop and CAP biased and cuts only the output, by a transmission gate from each cascode drain into VG. With the drawn cell, releasing BYP at 20 mA moves VOUT by -32.7 mV at tt and -34.9 mV at ff_hot (180 to 187 mV at tt with the whole amplifier off), but by +116.0 mV at ss_cold and +84.6 mV at ss_hot, where a section of C_var is joined; taking BYP at 20 mA throws it up by 59.3 mV at tt and 65.8 mV at ff_hot. EN rising overshoots by 22.5 mV at most (doc/failures/quiet-bypass-not-taken.md, doc/design-runs.md).
      - ``make modes`` (BYP both ways at 1 and 20 mA, EN both ways at 20 mA, a slow load ramp)
    * - R16
      - Each detector step at constant load dips VOUT by 48 to 73 mV, because a deselected plate sits at VIN.
@@ -100,7 +100,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R17
      - The phase margin falls to 44.4 degrees at 3 mA at ss_cold, between the loads benched.
      - blocks ``phase_margin``
-     - ``loop`` runs 0.1, 0.3, 1, 2, 3, 5, 10 and 20 mA, active and bypassed. A series resistor with Cc made it worse (doc/failures/cc-series-resistor.md); a 15 uA Cc buffer and Cc of 3.5 pF give 48.7 degrees at tt, 52.7 at ss_cold and 46.8 at ff_hot where ``loop`` found its operating points (doc/failures/phase-margin-ff-hot-light-load.md).
+     - ``loop`` runs 0.1, 0.3, 1, 2, 3, 5, 10 and 20 mA, active and bypassed. A series resistor with Cc made it worse (doc/failures/cc-series-resistor.md); a 15 uA Cc buffer and Cc of 3.5 pF, with the current amplifier that stays biased in bypass, give a worst of 48.8, 52.7, 54.4 and 46.8 degrees at tt, ss_cold, ss_hot and ff_hot over all sixteen points, each from its guessed operating point, so the row is met; the 48-degree target is missed at ff_hot and 0.1 mA bypassed (doc/failures/phase-margin-ff-hot-light-load.md).
      - row ``phase_margin``
    * - R18
      - The undershoot is capped by the class-AB range of the input stage; VGN falls under the cascode bias.
