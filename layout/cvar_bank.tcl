@@ -58,7 +58,8 @@ proc via2at {x y} {
 
 set track_pitch 0.52
 # CAP sits between PLATE and CREF, away from VIN, since wiring to VIN adds to C_var
-set switch_nets {VIN VSS S SB NH H HB HD NJ J JB JD PLATE CAP CREF}
+# VSS shields PLATE from JD, whose rise after the join would put about 11 fC into CAP
+set switch_nets {VIN S SB NH H HB HD NJ J JB JD VSS PLATE CAP CREF}
 
 # name type w l source gate drain bulk, left to right; gaps between guard rings follow the wells
 set switch_devices {
