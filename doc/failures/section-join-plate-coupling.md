@@ -23,9 +23,11 @@ The output gates' own part is the charge of their two drain nodes. SNKO waits at
 
 The run with the sections held shows the detector's own change of state as well. Its comparators and S1 switch exactly as before, and VOUT moved by the same amount as in the run with the shielded bank below, so the detector adds nothing measurable.
 
-## Fix (proposed)
+## Fix
 
-A VSS track is placed between JD and PLATE in the switch channel of layout/cvar_bank.tcl, by the net order `VIN S SB NH H HB HD NJ J JB JD VSS PLATE CAP CREF` in place of `VIN VSS S SB NH H HB HD NJ J JB JD PLATE CAP CREF`. The change is in proposed/cvar-bank-plate-shield.patch and is not applied, since the bank's layout is being changed elsewhere. On a test copy, LVS still matches uniquely. The coupling from plate 1 to JD falls from 7.04 to 0.53 fF, plate 1 gains 8.2 fF to VSS, and CAP keeps its 7.81 fF to VIN.
+A VSS track is placed between JD and PLATE in the switch channel of layout/cvar_bank.tcl, by the net order `VIN S SB NH H HB HD NJ J JB JD VSS PLATE CAP CREF` in place of `VIN VSS S SB NH H HB HD NJ J JB JD PLATE CAP CREF`. `signoff run signoff/cvar_bank.toml` ends SIGNOFF PASS with it (zero DRC errors, LVS match). The coupling from plate 1 to JD falls from 7.04 to 0.53 fF, plate 1 gains 8.2 fF to VSS, and CAP keeps its 7.81 fF to VIN.
+
+The table below was run on a test copy of the bank with the shield, before it was combined with the replica source of doc/failures/cac-replica-source-short.md.
 
 | event | corner | before (mV) | with the shield (mV) | charge into CAP (fC) | charge into VG (fC) |
 |---|---|---|---|---|---|
@@ -33,4 +35,4 @@ A VSS track is placed between JD and PLATE in the switch channel of layout/cvar_
 | detector step 0 to 1, ramp | ss_hot | -58.3 | -2.3 | 0 | +18 |
 | detector step 1 to 2, ramp | ss_hot | -55.4 | -1.0 | -0.3 | +5 |
 
-What is left at the release is the output gates' part, -29.5 mV. Holding SNKO and SRCO near the level of VG while bypassed would remove most of it, and was not tried.
+What is left at the release is the output gates' part, -29.5 mV. Holding SNKO and SRCO near the level of VG while bypassed would remove most of it, and was not tried. The `modes` runs with both changes are in design-runs.md, section Matched replica source and shielded plates.
