@@ -95,7 +95,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R16
      - Each detector step at constant load dips VOUT by 48 to 73 mV, because a deselected plate sits at VIN.
      - a mode change, inside ``undershoot``
-     - Deselected plates are held at CREF, a copy of CAP's level made by a diode-connected copy of the TGE device, through break-before-make switches; a select puts 0.33 to 0.36 fC into CAP at tt. ``step`` runs 10 us.
+     - Deselected plates are held at CREF, a copy of CAP's level made by a diode-connected copy of the TGE device, through break-before-make switches; a select puts 0.33 to 0.36 fC into CAP at tt. In the drawn bank a VSS track shields each plate from its delayed join signal, whose 7 fF had put 11 fC into CAP at each join (doc/failures/section-join-plate-coupling.md); the worst detector step on the slow ramp is now -3.7 mV at ss_cold and -4.9 mV at ss_hot. ``step`` runs 10 us.
      - ``make modes`` (slow load ramp); row ``undershoot``
    * - R17
      - The phase margin falls to 44.4 degrees at 3 mA at ss_cold, between the loads benched.
@@ -130,10 +130,10 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R23
      - The systematic budget leaned on the current amplifier's DC; separate rest mirrors gave -8 mV.
      - erodes ``output_error_*``
-     - The rest sink at VG follows a replica of the output stack (doc/failures/separate-rest-mirrors.md); nominal error within 3.1 mV at every corner without the current amplifier.
+     - The rest sink at VG follows a replica of the output stack (doc/failures/separate-rest-mirrors.md); nominal error within 3.1 mV at every corner without the current amplifier. The current amplifier's replica source is 50.5 times its diode, so that its DC into VG nearly cancels, and the nominal error after start-up is -2.2 to 9.1 mV over the corners (doc/failures/cac-replica-source-short.md).
      - ``dc`` nominal at every corner; ``make review-r23`` (4.1 mV sigma over 30 seeds at tt)
    * - R24
      - Inversion-mode C_var units sit at threshold at ss_cold and 1.62 V.
      - blocks ``enhancer_10ma`` at ss_cold
-     - Accumulation-mode units (doc/failures/cvar-accumulation-units.md). The drawn bank's states are 1.33 apart or more at every corner after extraction. With both drawn cells the sweep puts the null at 28 to 35 fF at tt, ss_hot and ff_hot, where the bank already sits, and at 60 to 73 fF at ss_cold, where the current amplifier's CAP carries 18.5 % of the supply ripple (doc/failures/cvar-ss-cold-optimum.md). The states were kept and the third threshold raised (doc/failures/ss-hot-third-state.md); the enhancer rows miss at every corner, held by the current amplifier's phase lag and supply coupling, after three recorded attempts.
+     - Accumulation-mode units (doc/failures/cvar-accumulation-units.md). The drawn bank's states are 1.33 apart or more at every corner after extraction. With both drawn cells the sweep puts the null at 28 to 35 fF at tt, ss_hot and ff_hot, where the bank already sits, and at 60 to 73 fF at ss_cold, where the current amplifier's CAP carries 18.5 % of the supply ripple (doc/failures/cvar-ss-cold-optimum.md). The states were kept and the third threshold raised (doc/failures/ss-hot-third-state.md). With the current amplifier that stays biased in bypass and its matched replica source, the enhancer rows are met at tt, ss_hot and ff_hot (10.9 dB or more) and missed at ss_cold (0.4, 1.5 and 4.3 dB at 1, 10 and 20 mA), where the gain falls as the amplifier's net DC current into VG rises.
      - row ``cvar_steps`` of signoff/cvar_bank.toml; ``make cvar-sweep``

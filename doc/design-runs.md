@@ -379,3 +379,44 @@ The power-up peak of VOUT, read from `startup`'s own output, is 1.203 to 1.217 V
 | detector steps on the slow ramp, worst | none | -50.2 | -58.3 | none |
 
 At ss_hot the ramp stepped from state 0 to 1 at 59.0 us (-58.3 mV), 1 to 2 at 91.1 us (-55.4 mV), and back down at 188.0 and 217.0 us (-7.3 and +7.6 mV). The steps up and the release of BYP at 20 mA at the two slow corners, the only places where a section of C_var is joined to CAP, are the largest throws, which points at the charge that a section's switch puts into CAP, multiplied by the amplifier's gain of 50; that has not been measured. Taking BYP at 20 mA at tt and ff_hot misses the target by 9 to 16 mV, for a reason not looked into.
+
+## Matched replica source and shielded plates
+
+Two changes to the drawn cells follow the section above. The replica source of `cac_core` is 50.5 times its diode instead of 49 times (doc/failures/cac-replica-source-short.md), and a VSS track runs between each section's plate and its delayed join signal in `cvar_bank` (doc/failures/section-join-plate-coupling.md). `signoff run signoff/cac_core.toml` ended SIGNOFF PASS (zero DRC errors, an LVS match, 9444 um2) with `cac_gain` at 100 kHz of 48.15, 47.88, 47.32 and 46.49 at tt, ss_cold, ss_hot and ff_hot; its tt point took ngspice's transient fallback for the operating point. `signoff run signoff/cvar_bank.toml` ended SIGNOFF PASS with `cvar_steps` of 1.380 to 1.389 and its planted fault caught. The runs below simulate both drawn cells from their extractions and every other block from its schematic, with build/nodeset.inc rebuilt by `make netlists layout`: `signoff sim signoff/ldo.toml startup loop step --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/review/v505/sls`. None of their logs contains 'Transient op' or 'timestep too small'.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| output error after start-up, 0.1 and 20 mA (mV) | 2.0, 1.3 | -1.5, -2.2 | 6.4, 4.0 | 9.1, 6.2 |
+| phase margin, worst of sixteen points (deg) | 48.8 | 52.4 | 54.4 | 46.8 |
+| phase margin at 0.1 mA, active and bypassed (deg) | 51.0, 48.8 | 53.7, 60.4 | 64.6, 64.0 | 55.3, 46.8 |
+| undershoot, 0.1 to 20 mA in 500 ns (mV) | 151.4 | 134.9 | 189.2 | 186.6 |
+| overshoot after the step (mV) | 3.3 | 9.3 | 5.3 | 3.4 |
+| gate sink peak (uA) | 88.1 | 81.6 | 73.9 | 92.6 |
+| ringing at the end (mV) | 0 | 0 | 0 | 0 |
+
+The nominal error is within the 10 mV that the design review asks at every corner. `phase_margin` and `undershoot` are met at every corner. The 48-degree target is still missed at ff_hot and 0.1 mA bypassed, which this change does not touch, and the 170 mV undershoot target is missed at ss_hot and ff_hot by 19 and 17 mV.
+
+`signoff sim signoff/ldo.toml psr --corner C --samples 0`, improvement of the enhancer over bypass at 0.1, 1, 10 and 20 mA and the worst active rejection, run on a copy of the configuration that points at the same drawn cells, with the operating-point guesses of the 51.5x netlist (build/alt/r50h):
+
+| corner | improvement (dB) | worst rejection (dB) |
+|---|---|---|
+| tt | 12.7, 11.9, 12.5, 10.9 | -49.5 |
+| ss_cold | 0.1, 0.4, 1.5, 4.3 | -38.8 |
+| ss_hot | 17.2, 18.7, 15.7, 16.4 | -42.9 |
+| ff_hot | 17.7, 17.2, 22.9, 23.1 | -54.8 |
+
+The `enhancer_*` rows are met at tt, ss_hot and ff_hot and missed at ss_cold, where they read 6.6, 3.8 and 8.4 dB with the 49x source. `main_psr` is met at every corner.
+
+`signoff sim signoff/ldo.toml modes --corner C --samples 0 --out build/review/v505/modes_C`, extracted core, excursion of VOUT in mV:
+
+| change | ss_cold | ss_hot |
+|---|---|---|
+| BYP high, 1 mA | +33.2 | +27.9 |
+| BYP high, 20 mA | +47.2 | +34.8 |
+| BYP low, 1 mA | -28.1 | -25.0 |
+| BYP low, 20 mA | -30.4 | -29.7 |
+| EN high, overshoot | +9.1 | +0.01 |
+| EN low | +0.07 | +0.04 |
+| detector steps on the slow ramp, worst | -3.7 (2 steps, highest state 1) | -4.9 (4 steps, highest state 2) |
+
+With the shield, releasing BYP at 20 mA fell from +116.0 to -30.4 mV at ss_cold and from +84.6 to -29.7 mV at ss_hot, and the detector steps from -50.2 and -58.3 mV to under 5 mV. Every change at the two slow corners is within the 50 mV target.
