@@ -62,4 +62,14 @@ Widening XMAS from 38.7 um to 41 um raises the dead-zone current by 6 % and keep
 
 The psr figures come from full copies of the signoff run with its staircase, and the quick decks give the same to 0.01 dB. With the sink off, the bypassed rejection loses 2.7 to 5.1 dB at ss_cold, tt and ff_hot (at ss_cold -38.7 to -35.9 dB at 0.1 mA), and part of each improvement comes from the bypassed side. The active rejection itself gains 5.6 to 12.0 dB at ss_cold and 1.3 to 9.0 dB at tt. The worst phase margin at 38.7 um is that of the same loop copies before the change. At tt it is 41.2 degrees (0.1 mA, enhancer active), under the 45-degree row, and at ff_hot it is the 46.8 degrees recorded in Phase margin at ff_hot and 0.1 mA, bypassed. The conducting sink also costs margin at light load.
 
+With the sink off, the ratio can be set for the output error alone. Quick decks with 41 um, improvement at ss_cold and the output error of the psr operating points over the four loads:
+
+| ratio | ss_cold improvement (dB) | lowest improvement at tt, ss_hot, ff_hot (dB) | error, tt / ss_cold / ss_hot / ff_hot (mV) |
+|---|---|---|---|
+| 50.5 | 13.0, 12.8, 8.55, 14.6 | 14.2, 15.4, 19.3 | 0.8 to -0.1 / -3.6 to -4.2 / 6.4 to 4.0 / 9.1 to 6.0 |
+| 51 | 13.7, 13.5, 9.1, 15.4 | 15.4, 14.5, 17.7 | -1.4 to -2.3 / -5.7 to -6.4 / 3.6 to 1.2 / 6.4 to 3.5 |
+| 51.5 | 14.2, 14.0, 9.5, 16.1 | 16.7, 13.7, 16.2 | -3.6 to -4.6 / -7.9 to -8.5 / 0.8 to -1.5 / 3.8 to 0.9 |
+
+At 51x every error stays within 6.4 mV, and the loop copies with 51x and 41 um read a worst phase margin of 55.7, 52.8 and 55.6 degrees at tt, ss_cold and ff_hot.
+
 The `dc` bench with mismatch (`output_error_high` and `output_error_low`), `modes`, the crossings and a `signoff sim` with build/nodeset.inc rebuilt for the wider device were not run. The sink at rest also clamped the negative output error, so the spread of the low error under mismatch may grow.
