@@ -72,4 +72,4 @@ With the sink off, the ratio can be set for the output error alone. Quick decks 
 
 At 51x every error stays within 6.4 mV, and the loop copies with 51x and 41 um read a worst phase margin of 55.7, 52.8 and 55.6 degrees at tt, ss_cold and ff_hot.
 
-The `dc` bench with mismatch (`output_error_high` and `output_error_low`), `modes`, the crossings and a `signoff sim` with build/nodeset.inc rebuilt for the wider device were not run. The sink at rest also clamped the negative output error, so the spread of the low error under mismatch may grow.
+The sink at rest also clamped the negative output error under mismatch. Hand decks of the `dc` bench at ss_cold and 51.5x, with the kit's mismatch models and seeds 1 to 9, read a lowest error 1.0 to 11.7 mV lower with 41 um in the four seeds where the sink had conducted, and the same in the other five. The spread in both is that of the current amplifier's own mismatch (sigma 37 to 40 mV over the nine seeds), which already misses `output_error_high` and `output_error_low`. The 30-sample `dc` runs at every corner, `modes`, the crossings and a `signoff sim` with build/nodeset.inc rebuilt for the wider device were not run.
