@@ -210,7 +210,7 @@ set stage1_nets {D2 VIN D1}
 # replica mirror over two rows, crossed so that the diode and its copy share a centroid
 set replica_low [concat [dummy pmos 0.5 1] {
     MD1RA  pmos 0.5  1 1  VIN D1R D1R
-    MSRCA  pmos 25.0 1 50 VIN D1R SRC
+    MSRCA  pmos 25.5 1 51 VIN D1R SRC
 } [dummy pmos 0.5 1]]
 set replica_high [concat [dummy pmos 0.5 1] {
     MSRCB  pmos 25.5 1 51 VIN D1R SRC

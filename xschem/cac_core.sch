@@ -375,8 +375,8 @@ N 3770 890 3770 1040 {}
 C {lab_wire.sym} 3770 890 0 0 {name=l25 sig_type=std_logic lab=SNK}
 N 3770 860 3800 860 {}
 C {lab_pin.sym} 3800 860 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3750 130 0 0 {name=MSRC l=1u w=50.5u ng=101 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {50.5x, cancels the sink at DC} 3778 164 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3750 130 0 0 {name=MSRC l=1u w=51u ng=102 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {51x, cancels the sink at DC} 3778 164 0 0 0.17 0.17 {}
 N 3770 100 3770 0 {}
 N 3770 100 3790 100 {}
 N 3790 100 3790 130 {}

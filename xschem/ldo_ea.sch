@@ -108,8 +108,8 @@ T {rppd 20 kOhm, sets 25 mV} 3752 235 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3720 330 0 0 {name=MAR l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {wells at sources} 3748 364 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3960 330 0 1 {name=MAF l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3880 880 0 1 {name=MAS l=6u w=38.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {dead zone 3.2 uA} 3740 914 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 880 0 1 {name=MAS l=6u w=41u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {dead zone 3.4 uA, off at rest at every corner} 3740 914 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4040 880 0 1 {name=MAD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {sink diode} 3942 914 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 880 0 0 {name=MAO l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -45,9 +45,9 @@ None of these met the three rows at ss_cold:
 | 0.1 to 2.4 pF from D1R to VIN, 48 to 51.5x | 5.1 (800 fF, 50x) |
 | 400 fF from D1 to VIN, 49x | 2.9 |
 
-## Proposed change
+## Fix
 
-Widening XMAS from 38.7 um to 41 um raises the dead-zone current by 6 % and keeps the auxiliary sink off at rest at every corner, with MSRC left at 51.5x. With 41 um the sink carries under 1.1 nA at rest and under 2 nA with 0.5 uA pushed into VG. With 1 uA pushed in it carries 50 to 183 nA, at 28 to 38 mV below nominal. With 38.7 um, 0.5 uA pushed into VG already gives 190 to 400 nA at 4 to 12 mV below nominal. The schematic of `ldo_ea` is not changed here.
+Widening XMAS from 38.7 um to 41 um raises the dead-zone current by 6 % and keeps the auxiliary sink off at rest at every corner, with MSRC left at 51.5x. With 41 um the sink carries under 1.1 nA at rest and under 2 nA with 0.5 uA pushed into VG. With 1 uA pushed in it carries 50 to 183 nA, at 28 to 38 mV below nominal. With 38.7 um, 0.5 uA pushed into VG already gives 190 to 400 nA at 4 to 12 mV below nominal.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -73,3 +73,5 @@ With the sink off, the ratio can be set for the output error alone. Quick decks 
 At 51x every error stays within 6.4 mV, and the loop copies with 51x and 41 um read a worst phase margin of 55.7, 52.8 and 55.6 degrees at tt, ss_cold and ff_hot.
 
 The sink at rest also clamped the negative output error under mismatch. Hand decks of the `dc` bench at ss_cold and 51.5x, with the kit's mismatch models and seeds 1 to 9, read a lowest error 1.0 to 11.7 mV lower with 41 um in the four seeds where the sink had conducted, and the same in the other five. The spread in both is that of the current amplifier's own mismatch (sigma 37 to 40 mV over the nine seeds), which already misses `output_error_high` and `output_error_low`. The 30-sample `dc` runs at every corner, `modes`, the crossings and a `signoff sim` with build/nodeset.inc rebuilt for the wider device were not run.
+
+XMAS is now 41 um in xschem/ldo_ea.sch and MSRC 51 times MD1R in `cac_core`. The figures of the whole circuit with both, from `signoff sim` with build/nodeset.inc rebuilt, are in design-runs.md, section Matched replica source and shielded plates.

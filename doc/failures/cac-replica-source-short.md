@@ -17,7 +17,7 @@ BYP high at ss_hot read 5.75 mV, so the current amplifier's imbalance carried 14
 
 The ratio that the source needs, 49 times the sink current over the source current, is 50.7 at tt, 49.7 at ss_cold, 50.6 at ss_hot and 51.8 at ff_hot (0.1 mA), and 51.6 at ff_hot and 20 mA. It rises with the supply, which fits the output conductance of MM20 (1 um long), whose drain sits at VIN less MD2's gate voltage while its diode MD1 sits at its own V_SG. A fixed ratio cannot follow it, and a cascode on MM20 was not tried because stage 1 has no headroom to spare at 1.5 V.
 
-A 51x source, tried as two added fingers in the extracted netlist, read 6.6, 3.6, 0.8 and -2.7 mV at 0.1 mA (ff_hot, ss_hot, tt, ss_cold). A drawn 51.5x source read -0.3, -3.8, 0.8 and 4.2 mV at tt, ss_cold, ss_hot and ff_hot, but it cost phase margin at 0.1 mA with the enhancer active, and enhancer gain at ss_cold. The replica carries no signal, yet the net DC current that the amplifier puts into VG sets how the error amplifier's output stage shares its rest current, and both figures follow it. Each ratio below was drawn in a copy of layout/cac_core.tcl and run with `signoff sim` (`loop`, `startup`, `psr`, extracted core):
+A 51x source, tried as two added fingers in the extracted netlist, read 6.6, 3.6, 0.8 and -2.7 mV at 0.1 mA (ff_hot, ss_hot, tt, ss_cold). A drawn 51.5x source read -0.3, -3.8, 0.8 and 4.2 mV at tt, ss_cold, ss_hot and ff_hot, but it cost phase margin at 0.1 mA with the enhancer active, and enhancer gain at ss_cold. The replica carries no signal, yet both figures follow the net DC current that the amplifier puts into VG. Each ratio below was drawn in a copy of layout/cac_core.tcl and run with `signoff sim` (`loop`, `startup`, `psr`, extracted core):
 
 | source ratio | phase margin at 0.1 mA active, tt / ss_cold / ff_hot (deg) | output error at 0.1 mA, tt / ss_cold / ff_hot (mV) | enhancer gain at 1, 10, 20 mA, ss_cold (dB) |
 |---|---|---|---|
@@ -26,4 +26,4 @@ A 51x source, tried as two added fingers in the extracted netlist, read 6.6, 3.6
 | 50.5x | 51.1 / 53.7 / 55.3 | 2.0 / -1.5 / 9.1 | 0.4, 1.5, 4.3 |
 | 51.5x | 41.2 / 48.9 / 51.4 | -0.3 / -3.8 / 4.2 | -0.4, 0.9, 3.6 |
 
-MSRC is now 50.5 times MD1R (101 fingers of 0.5 x 1 um, drawn as halves of 50 and 51 fingers), the largest ratio that keeps the nominal error within 10 mV at ff_hot while the phase margin at 0.1 mA active stays above 48 degrees. The enhancer rows at ss_cold are missed with any ratio above 49x, and were missed at 1 and 10 mA with 49x as well. The figures of the whole circuit after the change are in design-runs.md, section Matched replica source and shielded plates.
+MSRC was first set at 50.5 times MD1R, the largest ratio that kept the phase margin at 0.1 mA active above 48 degrees. The loss of margin and of enhancer gain with the ratio was then traced to the error amplifier's auxiliary sink, which conducted at rest once the amplifier pushed current into VG (doc/failures/auxiliary-sink-at-rest.md). With that sink's dead zone widened, the ratio is set for the output error alone, and MSRC is now 51 times MD1R (102 fingers of 0.5 x 1 um, drawn as two halves of 51 fingers). The figures of the whole circuit after the change are in design-runs.md, section Matched replica source and shielded plates.
