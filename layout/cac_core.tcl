@@ -161,13 +161,17 @@ set dummy_count 0
 
 load cac_core -silent
 
-# enable logic, bias and the output cascodes
+# enable logic, dump drive, bias and the output cascodes
 set logic_devices [concat {
     MI1    nmos 0.5  0.45 1 VSS  BYP  BYPB
     MI3    nmos 0.5  0.45 1 VSS  EN   ENB
     MA4    nmos 0.5  0.45 1 VSS  BYPB NAND
     MA3    nmos 0.5  0.45 1 NAND EN   ONB
     MO1    nmos 0.5  0.45 1 VSS  ONB  ON
+    MDN3   nmos 0.5  0.45 1 VSS  ON   DUMP
+    MDN4   nmos 0.5  0.45 1 VSS  BYPB DUMP
+    MDA4   nmos 0.5  0.45 1 VSS  BYP  DUMPNAND
+    MDA3   nmos 0.5  0.45 1 DUMPNAND DUMP DUMPB
     MNBOFF nmos 0.5  0.45 1 VSS  ENB  NB
     MCNOFF nmos 0.5  0.45 1 VSS  ENB  NC
     MTOFF  nmos 0.5  0.45 1 VSS  ENB  TA
@@ -177,11 +181,11 @@ set logic_devices [concat {
     MSNKC  nmos 10   0.5  2 SNK  NC   SNKO
     MSNKTN nmos 2.0  0.45 1 SNKO ON   VG
     MSRCTN nmos 2.0  0.45 1 SRCO ON   VG
-    MSRCD  nmos 2.0  0.5  1 VSS  ONB  SRCO
+    MSRCD  nmos 2.0  0.5  1 VSS  DUMP SRCO
     MSRCC  pmos 10   0.5  2 SRC  PC   SRCO
     MSRCTP pmos 4.0  0.4  1 SRCO ONB  VG
     MSNKTP pmos 4.0  0.4  1 SNKO ONB  VG
-    MSNKD  pmos 2.0  0.5  1 VIN  ON   SNKO
+    MSNKD  pmos 2.0  0.5  1 VIN  DUMPB SNKO
     MCP    pmos 0.5  10   1 VIN  PC   PC
     MCPOFF pmos 0.5  0.4  1 VIN  EN   PC
     MBOFF  pmos 0.5  0.4  1 VIN  EN   IB
@@ -190,13 +194,17 @@ set logic_devices [concat {
     MA1    pmos 1.0  0.4  1 VIN  EN   ONB
     MA2    pmos 1.0  0.4  1 VIN  BYPB ONB
     MO2    pmos 1.0  0.4  1 VIN  ONB  ON
+    MDN1   pmos 1.0  0.4  1 VIN  BYPB DUMPNOR
+    MDN2   pmos 1.0  0.4  1 DUMPNOR ON DUMP
+    MDA1   pmos 1.0  0.4  1 VIN  BYP  DUMPB
+    MDA2   pmos 1.0  0.4  1 VIN  DUMP DUMPB
     MB     pmos 2.0  2    1 VIN  IB   IB
     MBN    pmos 0.4  2    1 VIN  IB   NB
     MCNP   pmos 0.4  2    1 VIN  IB   NC
     MTL    pmos 0.4  2    1 VIN  IB   TA
     MCREFL pmos 0.4  2    1 VIN  IB   CREF
 }]
-set logic_nets {VSS BYP BYPB NAND EN ENB ONB ON NB NC TA SNK SNKO VG SRCO SRC PC IB CREF VIN}
+set logic_nets {VSS BYP BYPB NAND EN ENB ONB ON DUMPNOR DUMP DUMPNAND DUMPB NB NC TA SNK SNKO VG SRCO SRC PC IB CREF VIN}
 
 # stage 1 mirror: the diode halves at the ends of the row, the 21x copy in two halves between them
 set stage1_devices [concat [dummy pmos 0.5 1] {
