@@ -61,7 +61,19 @@ With the retimed dumps, the net charge into VG over the first 50 ns after BYP ri
 | EN low | +0.06 | +0.06 | +0.04 | +0.05 |
 | detector steps on the slow ramp | none | none | none | none |
 
-The overshoot after EN rises is larger because the release is quieter. The bias block lets BYPQ fall while VOUT is still rising after the soft start (at 32.81 us at ff_hot, with VOUT 64 mV low). That release pulled VOUT down by 25 mV with the old cell and by 11 mV now, so VOUT reaches its level sooner and overshoots by 4.7 mV in place of 0.9 mV. This was read from a hand run of the EN event of the `modes` deck at ff_hot with both cells extracted.
+The same bench at the two slow corners, which also step the detector on the slow ramp:
+
+| change | ss_cold before | ss_cold | ss_hot before | ss_hot |
+|---|---|---|---|---|
+| BYP high, 1 mA | +33.9 | +5.9 | +28.6 | +6.5 |
+| BYP high, 20 mA | +47.8 | +5.2 | +35.5 | +5.9 |
+| BYP low, 1 mA | -29.6 | -15.7 | -27.1 | -14.4 |
+| BYP low, 20 mA | -31.6 | -19.9 | -31.9 | -21.0 |
+| EN high, overshoot | +7.7 | +9.3 | +0.01 | +6.7 |
+| EN low | +0.07 | +0.07 | +0.04 | +0.04 |
+| detector steps on the slow ramp, worst | -3.5 (2 steps) | -3.3 (2 steps) | -4.8 (4 steps) | -4.6 (4 steps) |
+
+The overshoot after EN rises is larger because the release is quieter. The bias block lets BYPQ fall while VOUT is still rising after the soft start (at 32.81 us at ff_hot, with VOUT 64 mV low). That release pulled VOUT down by 25 mV with the old cell and by 11 mV now, so VOUT reaches its level sooner and overshoots by 4.7 mV in place of 0.9 mV. This was read from a hand run of the EN event of the `modes` deck at ff_hot with both cells extracted. The other corners were not split, and their overshoot grows by 0.8 to 6.7 mV.
 
 ## Drains held near VG
 
