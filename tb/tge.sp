@@ -2,6 +2,11 @@ lipcaplessldo tge: phase margin of the current amplifier's transconductance-enha
 .include ../spice/ldo.spice
 .param probe_v=0 probe_i=0 n1=0 n2=0 n3=0
 
+* Newton's method found no operating point for the drawn amplifier at tt, ss_cold and ff_hot, and the
+* transient fallback stood in; 10 Gohm from each node to ground lets it finish at every corner and
+* reads about 1 degree more margin (71.7 against 70.8 at ss_hot, which needed no fallback)
+.option rshunt=1e10
+
 * block bench: bias, current amplifier and C_var bank, with the gate held at its 1 mA level
 xbias vin 0 en ib_ea ib_cac ib_det byp bypq ldo_bias
 xcac vin 0 en bypq cap vg ib_cac cref cac tge_vac={probe_v} tge_iac={probe_i}
