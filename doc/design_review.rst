@@ -15,7 +15,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R1
      - A 0.1 to 20 mA step in 500 ns drains 100 pF within about 32 ns, before a class-AB output with a small rest current has moved the gate.
      - blocks ``undershoot``
-     - 6 uA of fixed rest current in each output branch, Cc on the ground-referred output cascode, feedforward capacitor on the divider, and a bounded-charge one-shot pull-down in ``ldo_ea``. With the current amplifier that stays biased in bypass, ``step`` reads 159, 141, 195 and 194 mV at tt, ss_cold, ss_hot and ff_hot (doc/design-runs.md, section Every corner with the current amplifier that stays biased), so the row is met; the 170 mV target of the design is missed at ss_hot and ff_hot.
+     - 6 uA of fixed rest current in each output branch, Cc on the ground-referred output cascode, feedforward capacitor on the divider, and a bounded-charge one-shot pull-down in ``ldo_ea``. With the drawn cells as they stand, ``step`` reads 151.7, 135.6, 187.2 and 184.5 mV at tt, ss_cold, ss_hot and ff_hot (doc/design-runs.md, section Matched replica source and shielded plates).
      - row ``undershoot``; ``make review-r1`` (undershoot, peak gate sink, time at which the supply current meets the load)
    * - R2
      - Cc into a follower-driven common-gate node loses its lead, and on the other node makes a right-half-plane zero.
@@ -90,7 +90,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R15
      - Releasing BYP at 20 mA at ss_hot throws VOUT from 1.192 to 1.429 V, because bypass drains CAP and the amplifier recharges C_var through its gain.
      - a mode change that no row saw
-     - Open. Bypass now keeps stage 1, the TGE loop and CAP biased and cuts only the output, by a transmission gate from each cascode drain into VG. With the drawn cell, releasing BYP at 20 mA moves VOUT by -32.7 mV at tt and -34.9 mV at ff_hot (180 to 187 mV at tt with the whole amplifier off), but by +116.0 mV at ss_cold and +84.6 mV at ss_hot, where a section of C_var is joined; taking BYP at 20 mA throws it up by 59.3 mV at tt and 65.8 mV at ff_hot. EN rising overshoots by 22.5 mV at most (doc/failures/quiet-bypass-not-taken.md, doc/design-runs.md).
+     - Bypass keeps stage 1, the TGE loop and CAP biased and cuts only the output, by a transmission gate from each cascode drain into VG, with a dump on each drain that is on only while both gates are open (doc/failures/bypass-dump-overlap.md); the bank's plates are shielded from their join signals (doc/failures/section-join-plate-coupling.md). With the drawn cells every mode change stays within 25 mV at every corner: releasing BYP at 20 mA -19.4 to -21.3 mV, taking it +3.0 to +5.9 mV, EN rising +6.5 to +14.0 mV (doc/design-runs.md, section Matched replica source and shielded plates).
      - ``make modes`` (BYP both ways at 1 and 20 mA, EN both ways at 20 mA, a slow load ramp)
    * - R16
      - Each detector step at constant load dips VOUT by 48 to 73 mV, because a deselected plate sits at VIN.
@@ -100,22 +100,22 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R17
      - The phase margin falls to 44.4 degrees at 3 mA at ss_cold, between the loads benched.
      - blocks ``phase_margin``
-     - ``loop`` runs 0.1, 0.3, 1, 2, 3, 5, 10 and 20 mA, active and bypassed. A series resistor with Cc made it worse (doc/failures/cc-series-resistor.md); a 15 uA Cc buffer and Cc of 3.5 pF, with the current amplifier that stays biased in bypass, give a worst of 48.8, 52.7, 54.4 and 46.8 degrees at tt, ss_cold, ss_hot and ff_hot over all sixteen points, each from its guessed operating point, so the row is met; the 48-degree target is missed at ff_hot and 0.1 mA bypassed (doc/failures/phase-margin-ff-hot-light-load.md).
+     - ``loop`` runs 0.1, 0.3, 1, 2, 3, 5, 10 and 20 mA, active and bypassed. A series resistor with Cc made it worse (doc/failures/cc-series-resistor.md); a 15 uA Cc buffer and Cc of 3.5 pF, with the current amplifier that stays biased in bypass and the auxiliary sink kept off at rest (doc/failures/auxiliary-sink-at-rest.md), give a worst of 55.7, 52.8, 54.3 and 55.6 degrees at tt, ss_cold, ss_hot and ff_hot over all sixteen points, each from its guessed operating point, so the row and the 48-degree target are met.
      - row ``phase_margin``
    * - R18
      - The undershoot is capped by the class-AB range of the input stage; VGN falls under the cascode bias.
      - blocks ``undershoot``
-     - Cascode bias raised (VGN at 0.47 V or more during a step), an auxiliary sink with bounded transconductance (201 mV at tt, doc/failures/auxiliary-sink-too-slow.md), then a one-shot of about 28 uA for 20 ns (155 mV at tt). A 40 uA, 40 ns pulse overshot by 509 mV (doc/failures/one-shot-late-and-heavy.md).
+     - Cascode bias raised (VGN at 0.47 V or more during a step), an auxiliary sink with bounded transconductance (201 mV at tt, doc/failures/auxiliary-sink-too-slow.md), then a one-shot of about 28 uA for 20 ns. A 40 uA, 40 ns pulse overshot by 509 mV (doc/failures/one-shot-late-and-heavy.md). With the drawn cells the undershoot is 151.7, 135.6, 187.2 and 184.5 mV at tt, ss_cold, ss_hot and ff_hot, so the row is met and the 170 mV target is missed at the two hot corners.
      - row ``undershoot``; ``step`` prints overshoot, peak gate sink, the time at which the pass current meets the load and the ringing left at the end
    * - R19
      - Half of the ``dc`` samples and ``line`` at ss_cold find no operating point, and the AC benches lean on the transient fallback.
      - blocks ``output_error_*``, ``dropout_line``
-     - ``dc``, ``line``, ``iq`` and ``startup`` are transients from zero supply; the AC benches take guesses solved at each corner, load and mode (doc/failures/operating-point-guesses.md). The drawn cells' nets are guessed under their extracted names (doc/failures/drawn-cell-guesses.md), and every transient that meets the one-shot's trip takes at most 5 ns a step, because longer steps across it stopped 5 of 30 ``dc`` samples at tt (doc/failures/enb-timestep.md).
+     - ``dc``, ``line``, ``iq`` and ``startup`` are transients from zero supply; the AC benches take guesses solved at each corner, load and mode (doc/failures/operating-point-guesses.md). The drawn cells' nets are guessed under their extracted names (doc/failures/drawn-cell-guesses.md), and every transient that meets the one-shot's trip takes at most 5 ns a step, because longer steps across it stopped 5 of 30 ``dc`` samples at tt (doc/failures/enb-timestep.md). ``tge`` and ``cac_gain``, which have no regulator around the amplifier, carry 10 Gohm from each node to ground so that Newton's method finishes at every corner.
      - the whole CI: every sample gives a figure, and the transient-fallback notes are counted in doc/design-runs.md
    * - R20
      - A balanced current amplifier at 2 uA cannot be both matched and fast.
      - blocks ``enhancer_*``
-     - AC coupling through Cs with a local servo, as R14; open. The class-A cell is drawn and its extraction gives a gain of 47.0 to 48.4 at 100 kHz over the corners.
+     - AC coupling through Cs with a local servo, as R14; open. The class-A cell is drawn and its extraction gives a gain of 46.2 to 47.9 at 100 kHz over the corners.
      - row ``cac_gain`` of signoff/cac_core.toml, on the extracted cell
    * - R21
      - A sharp dead zone in the auxiliary sink drifts with temperature and acts as a relay.
@@ -130,10 +130,10 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R23
      - The systematic budget leaned on the current amplifier's DC; separate rest mirrors gave -8 mV.
      - erodes ``output_error_*``
-     - The rest sink at VG follows a replica of the output stack (doc/failures/separate-rest-mirrors.md); nominal error within 3.1 mV at every corner without the current amplifier. The current amplifier's replica source is 50.5 times its diode, so that its DC into VG nearly cancels, and the nominal error after start-up is -2.2 to 9.1 mV over the corners (doc/failures/cac-replica-source-short.md).
+     - The rest sink at VG follows a replica of the output stack (doc/failures/separate-rest-mirrors.md); nominal error within 3.1 mV at every corner without the current amplifier. The current amplifier's replica source is 51 times its diode, so that its DC into VG nearly cancels, and the nominal error after start-up is -6.4 to 6.4 mV over the corners (doc/failures/cac-replica-source-short.md).
      - ``dc`` nominal at every corner; ``make review-r23`` (4.1 mV sigma over 30 seeds at tt)
    * - R24
      - Inversion-mode C_var units sit at threshold at ss_cold and 1.62 V.
      - blocks ``enhancer_10ma`` at ss_cold
-     - Accumulation-mode units (doc/failures/cvar-accumulation-units.md). The drawn bank's states are 1.33 apart or more at every corner after extraction. With both drawn cells the sweep puts the null at 28 to 35 fF at tt, ss_hot and ff_hot, where the bank already sits, and at 60 to 73 fF at ss_cold, where the current amplifier's CAP carries 18.5 % of the supply ripple (doc/failures/cvar-ss-cold-optimum.md). The states were kept and the third threshold raised (doc/failures/ss-hot-third-state.md). With the current amplifier that stays biased in bypass and its matched replica source, the enhancer rows are met at tt, ss_hot and ff_hot (10.9 dB or more) and missed at ss_cold (0.4, 1.5 and 4.3 dB at 1, 10 and 20 mA), where the gain falls as the amplifier's net DC current into VG rises.
+     - Accumulation-mode units (doc/failures/cvar-accumulation-units.md). The drawn bank's states are 1.33 apart or more at every corner after extraction. With both drawn cells the sweep puts the null at 28 to 35 fF at tt, ss_hot and ff_hot, where the bank already sits, and at 60 to 73 fF at ss_cold, where the current amplifier's CAP carries 18.5 % of the supply ripple (doc/failures/cvar-ss-cold-optimum.md). The states were kept and the third threshold raised (doc/failures/ss-hot-third-state.md). The ss_cold null at 60 to 73 fF came with the error amplifier's auxiliary sink conducting at rest. With that sink kept off (doc/failures/auxiliary-sink-at-rest.md), the current amplifier that stays biased in bypass and its matched replica source, the enhancer rows are met at every corner, the least being 10.0 dB at ss_cold and 10 mA.
      - row ``cvar_steps`` of signoff/cvar_bank.toml; ``make cvar-sweep``

@@ -48,10 +48,10 @@ The table predates the drawn core, the one-shot pull-down and the detector's rai
 |---|---|---|
 | `ldo` | spice/ldo.spice | top level, wire loads, loop probe at the pass gate |
 | `ldo_bias` | xschem | beta multiplier (rppd) with start-up, a threshold-referred branch, EN power-down, three 1 uA sinks, and BYPQ, which holds the current amplifier's output cut for a few microseconds after EN |
-| `ldo_ea` | xschem | push-pull error amplifier with a cross-coupled common-gate input and class-AB tails, rest currents at VG set by a replica of the output stack, Cc of 3.5 pF into the pull-down cascode with a 15 uA buffer, an auxiliary sink, a bounded-charge one-shot pull-down (about 28 uA for 20 ns once VFB is 25 mV low, set by rppd, re-armed after about 500 ns), and a soft start (a 0.33 V/us ramp beside each VREF-gated input, reset while EN is low) |
+| `ldo_ea` | xschem | push-pull error amplifier with a cross-coupled common-gate input and class-AB tails, rest currents at VG set by a replica of the output stack, Cc of 3.5 pF into the pull-down cascode with a 15 uA buffer, an auxiliary sink that stays off at rest behind its dead zone, a bounded-charge one-shot pull-down (about 28 uA for 20 ns once VFB is 25 mV low, set by rppd, re-armed after about 500 ns), and a soft start (a 0.33 V/us ramp beside each VREF-gated input, reset while EN is low) |
 | `ldo_pass` | xschem | 3.6 mm PMOS pass device, rhigh divider, feedforward MIM |
 | `cac` | spice/cac.spice | current amplifier with its loop-break probe |
-| `cac_core` | xschem, drawn (layout/cac_core.tcl) | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica that cancels the DC, and CREF, a copy of the input level for the C_var bank; in bypass stage 1 and the TGE loop stay biased and only the output is cut, by a transmission gate from each cascode drain into VG |
+| `cac_core` | xschem, drawn (layout/cac_core.tcl) | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica source at 51 times its diode that cancels the sink's DC, and CREF, a copy of the input level for the C_var bank; in bypass stage 1 and the TGE loop stay biased and only the output is cut, by a transmission gate from each cascode drain into VG, with a dump on each drain that is on only while both gates are open |
 | `cvar_bank` | xschem, drawn (layout/cvar_bank.tcl) | C_var: accumulation-mode PMOS units (gate on VIN, well and source-drain on the plate), a base of 12 units and sections of 5, 7 and 9, each section joined to CAP or held at CREF by a `cvar_switch` |
 | `cvar_switch` | xschem | one section's switch: a transmission gate to CAP and one to CREF, driven break-before-make by two cross-coupled NOR gates with two-inverter delays |
 | `region_det` | xschem | V_TRIG replica, three ratioed comparators with hysteresis, gated output drivers |
@@ -75,8 +75,8 @@ Every bench works on the whole regulator except `tge` and `ea_transfer`, which d
 
 ## Layout
 
-`cvar_bank` is drawn in Magic by layout/cvar_bank.tcl from the kit's device generators; `make layout` writes build/layout/cvar_bank.gds and cac_core.gds (never committed) and `make layout-png` draws doc/cvar_bank_layout.png and doc/cac_core_layout.png. The units sit in one row of mirrored half sections (a dummy, the base and sections 1 to 3, then the same in reverse, and a dummy), each half one multi-finger device in its own n-well and guard ring, so that every section's two halves share a centroid; a section of odd count has halves one unit apart. Below them the three section switches are placed as one cell, each a row of devices with their own guard rings under a channel of metal3 tracks, and metal4 straps at the right join the tracks of each net. `cac_core` is drawn the same way by layout/cac_core.tcl in five device rows, with its matched mirrors split into equal halves placed A B B A between dummies, and its TA capacitor beside the straps. The two cells take 4265 and 9444 um2, twice the 0.006 mm2 that the architecture gives the whole core, because every device has a guard ring of its own and each row runs under a channel of its own. `signoff run signoff/cvar_bank.toml` and `signoff run signoff/cac_core.toml` check them (DRC, LVS, extraction, `cvar_steps` and `cac_gain` on the extraction, and in the bank a planted layout fault), and signoff/ldo.toml simulates the regulator with both extractions.
+`cvar_bank` is drawn in Magic by layout/cvar_bank.tcl from the kit's device generators; `make layout` writes build/layout/cvar_bank.gds and cac_core.gds (never committed) and `make layout-png` draws doc/cvar_bank_layout.png and doc/cac_core_layout.png. The units sit in one row of mirrored half sections (a dummy, the base and sections 1 to 3, then the same in reverse, and a dummy), each half one multi-finger device in its own n-well and guard ring, so that every section's two halves share a centroid; a section of odd count has halves one unit apart. Below them the three section switches are placed as one cell, each a row of devices with their own guard rings under a channel of metal3 tracks (a VSS track between each plate and its delayed join signal), and metal4 straps at the right join the tracks of each net. `cac_core` is drawn the same way by layout/cac_core.tcl in five device rows, with its matched mirrors split into equal halves placed A B B A between dummies, and its TA capacitor beside the straps. The two cells take 4265 and 11131 um2, 2.6 times the 0.006 mm2 that the architecture gives the whole core (listed in signoff/pending), because every device has a guard ring of its own and each row runs under a channel of its own. `signoff run signoff/cvar_bank.toml` and `signoff run signoff/cac_core.toml` check them (DRC, LVS, extraction, `cvar_steps` and `cac_gain` on the extraction, and in the bank a planted layout fault), and signoff/ldo.toml simulates the regulator with both extractions.
 
 ## Simulation set-up
 
-Every deck runs with `method=gear reltol=1e-4` (a bare `gear` leaves ngspice on the trapezoidal rule; doc/failures/gear-never-on.md). The DC figures (`dc`, `line`, `iq`, `startup`, `modes`) come from transients that start from zero supply, so they need no operating point and every mismatch sample gives a figure: `dc` reads the output at the end of each 8 us stair of a load staircase after start-up, and `line` reads it after start-up at 1.8 V and after a ramp of 30 mV/us to 1.5 V at 20 mA. The AC benches and `step` start from operating points guessed in build/nodeset.inc, which `make netlists` writes with tools/nodesets.py: at each corner, enhancer active and bypassed, a start-up and a staircase through the eight loads of `loop` seed an operating point at each load, and the solved points become the guesses. A bench picks its guess by supply, by `nodeset_hot` (set from the temperature, since ss_cold and ss_hot share 1.62 V), by `guess_load` and by `guess_bypass` (doc/failures/operating-point-guesses.md).
+Every deck runs with `method=gear reltol=1e-4` (a bare `gear` leaves ngspice on the trapezoidal rule; doc/failures/gear-never-on.md). The DC figures (`dc`, `line`, `iq`, `startup`, `modes`) come from transients that start from zero supply, so they need no operating point and every mismatch sample gives a figure: `dc` reads the output at the end of each 8 us stair of a load staircase after start-up, and `line` reads it after start-up at 1.8 V and after a ramp of 30 mV/us to 1.5 V at 20 mA. The AC benches and `step` start from operating points guessed in build/nodeset.inc, which `make netlists` writes with tools/nodesets.py: at each corner, enhancer active and bypassed, a start-up and a staircase through the eight loads of `loop` seed an operating point at each load, and the solved points become the guesses. A bench picks its guess by supply, by `nodeset_hot` (set from the temperature, since ss_cold and ss_hot share 1.62 V), by `guess_load` and by `guess_bypass` (doc/failures/operating-point-guesses.md). `tge` and `cac_gain`, which drive the current amplifier without the regulator around it, add 10 Gohm from each node to ground so that Newton's method finds their operating points at every corner.

@@ -382,41 +382,49 @@ At ss_hot the ramp stepped from state 0 to 1 at 59.0 us (-58.3 mV), 1 to 2 at 91
 
 ## Matched replica source and shielded plates
 
-Two changes to the drawn cells follow the section above. The replica source of `cac_core` is 50.5 times its diode instead of 49 times (doc/failures/cac-replica-source-short.md), and a VSS track runs between each section's plate and its delayed join signal in `cvar_bank` (doc/failures/section-join-plate-coupling.md). `signoff run signoff/cac_core.toml` ended SIGNOFF PASS (zero DRC errors, an LVS match, 9444 um2) with `cac_gain` at 100 kHz of 48.15, 47.88, 47.32 and 46.49 at tt, ss_cold, ss_hot and ff_hot; its tt point took ngspice's transient fallback for the operating point. `signoff run signoff/cvar_bank.toml` ended SIGNOFF PASS with `cvar_steps` of 1.380 to 1.389 and its planted fault caught. The runs below simulate both drawn cells from their extractions and every other block from its schematic, with build/nodeset.inc rebuilt by `make netlists layout`: `signoff sim signoff/ldo.toml startup loop step --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/review/v505/sls`. None of their logs contains 'Transient op' or 'timestep too small'.
+Four changes follow the section above, each with its note:
+
+| change | cell | note |
+|---|---|---|
+| a VSS track between each section's plate and its delayed join signal | `cvar_bank`, drawn | doc/failures/section-join-plate-coupling.md |
+| the replica source at 51 times its diode instead of 49 times | `cac_core`, drawn | doc/failures/cac-replica-source-short.md |
+| the dead-zone sink XMAS widened from 38.7 to 41 um, so that the auxiliary pull-down stays off at rest | `ldo_ea` | doc/failures/auxiliary-sink-at-rest.md |
+| the output dumps driven by their own lines, on only while both transmission gates are open | `cac_core`, drawn | doc/failures/bypass-dump-overlap.md |
+
+`signoff run signoff/cac_core.toml` ended SIGNOFF PASS with all four: zero DRC errors, an LVS match, 11131 um2 (9444 before, the logic row of the dumps being the widest row), and `cac_gain` at 100 kHz of 47.91, 47.72, 46.96 and 46.19 at tt, ss_cold, ss_hot and ff_hot. Its options now carry 10 Gohm from each node to ground instead of 1 Tohm, because at tt Newton's method found no operating point and the transient fallback left the gate's 1 MH feed charged with the gate at 2.2 V. That lowers the gain by 0.3 % (47.88 to 47.74 at ss_cold). `signoff run signoff/cvar_bank.toml` ended SIGNOFF PASS with the shield, `cvar_steps` 1.380 to 1.389 and its planted fault caught.
+
+The runs below simulate both drawn cells from their extractions and every other block from its schematic, with build/nodeset.inc rebuilt by `make netlists layout`: `signoff sim signoff/ldo.toml psr startup loop step tge line iq --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/review/final/all`. Their logs contain no 'timestep too small'. Only `tge` fell back to the transient op, at tt, ss_cold and ff_hot, as it had since the drawn amplifier came in. Its deck now carries 10 Gohm from each node to ground, which lets Newton's method finish at every corner and reads about 1 degree more margin. The `tge` figures below come from that deck (`--out build/review/final/tge`).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| output error after start-up, 0.1 and 20 mA (mV) | 2.0, 1.3 | -1.5, -2.2 | 6.4, 4.0 | 9.1, 6.2 |
-| phase margin, worst of sixteen points (deg) | 48.8 | 52.4 | 54.4 | 46.8 |
-| phase margin at 0.1 mA, active and bypassed (deg) | 51.0, 48.8 | 53.7, 60.4 | 64.6, 64.0 | 55.3, 46.8 |
-| undershoot, 0.1 to 20 mA in 500 ns (mV) | 151.4 | 134.9 | 189.2 | 186.6 |
-| overshoot after the step (mV) | 3.3 | 9.3 | 5.3 | 3.4 |
-| gate sink peak (uA) | 88.1 | 81.6 | 73.9 | 92.6 |
+| enhancer improvement at 0.1, 1, 10 and 20 mA (dB) | 28.4, 28.7, 30.1, 17.2 | 16.0, 15.7, 10.0, 17.1 | 16.0, 19.3, 12.8, 13.9 | 15.5, 15.2, 18.2, 22.3 |
+| states held at 1, 10 and 20 mA | 0, 0, 0 | 0, 0, 1 | 0, 1, 2 | 0, 0, 0 |
+| worst rejection at 100 kHz, enhancer active (dB) | -51.2 | -44.3 | -40.4 | -49.6 |
+| rejection at 10 mA (dB) | -65.0 | -44.3 | -42.7 | -52.2 |
+| phase margin, worst of sixteen points (deg) | 55.7 | 52.8 | 54.3 | 55.6 |
+| TGE loop margin, worst C_var state (deg) | 70.2 | 72.9 | 71.7 | 69.0 |
+| output error after start-up, 0.1 and 20 mA (mV) | -1.4, -2.3 | -5.7, -6.4 | 3.6, 1.2 | 6.4, 3.4 |
+| undershoot, 0.1 to 20 mA in 500 ns (mV) | 151.7 | 135.6 | 187.2 | 184.5 |
+| overshoot after the step (mV) | 13.7 | 12.3 | 0.8 | 13.3 |
+| gate sink peak (uA) | 86.0 | 79.6 | 73.7 | 92.6 |
 | ringing at the end (mV) | 0 | 0 | 0 | 0 |
+| output at 1.5 V less output at 1.8 V, 20 mA (mV) | -1.20 | -1.57 | -1.64 | -1.09 |
+| ground current at 0.1 mA (uA) | 71.7 | 65.9 | 66.6 | 79.5 |
 
-The nominal error is within the 10 mV that the design review asks at every corner. `phase_margin` and `undershoot` are met at every corner. The 48-degree target is still missed at ff_hot and 0.1 mA bypassed, which this change does not touch, and the 170 mV undershoot target is missed at ss_hot and ff_hot by 19 and 17 mV.
+Every row of signoff/ldo.toml that these benches feed is met at every corner, the enhancer rows for the first time. The nominal error is within the design review's 10 mV at every corner. The 48-degree phase-margin target is met everywhere, since the auxiliary sink conducting at rest had also cost margin at 0.1 mA. The 170 mV undershoot target is missed at ss_hot and ff_hot by 17 and 14 mV. The ground current at ff_hot, 79.5 uA, sits next to the 80 uA that the specification sets at typical alone.
 
-`signoff sim signoff/ldo.toml psr --corner C --samples 0`, improvement of the enhancer over bypass at 0.1, 1, 10 and 20 mA and the worst active rejection, run on a copy of the configuration that points at the same drawn cells, with the operating-point guesses of the 51.5x netlist (build/alt/r50h):
+`signoff sim signoff/ldo.toml modes --corner C --samples 0 --out build/review/final/modes_C`, extracted core, excursion of VOUT in mV:
 
-| corner | improvement (dB) | worst rejection (dB) |
-|---|---|---|
-| tt | 12.7, 11.9, 12.5, 10.9 | -49.5 |
-| ss_cold | 0.1, 0.4, 1.5, 4.3 | -38.8 |
-| ss_hot | 17.2, 18.7, 15.7, 16.4 | -42.9 |
-| ff_hot | 17.7, 17.2, 22.9, 23.1 | -54.8 |
+| change | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| BYP high, 1 mA | +3.0 | +5.7 | +6.2 | -3.4 |
+| BYP high, 20 mA | +3.0 | +5.9 | +3.1 | -2.9 |
+| BYP low, 1 mA | -18.2 | -14.7 | -13.2 | +25.0 |
+| BYP low, 20 mA | -20.8 | -19.4 | -19.7 | -21.3 |
+| EN high, overshoot | +14.0 | +11.3 | +6.8 | +6.5 |
+| EN low | +0.06 | +0.07 | +0.05 | +0.05 |
+| detector steps on the slow ramp, worst | none | -4.1 (2 steps, highest state 1) | -4.7 (4 steps, highest state 2) | none |
 
-The `enhancer_*` rows are met at tt, ss_hot and ff_hot and missed at ss_cold, where they read 6.6, 3.8 and 8.4 dB with the 49x source. `main_psr` is met at every corner.
+Every mode change is within the 50 mV target at every corner. Before the shield, releasing BYP at 20 mA threw VOUT by +116.0 mV at ss_cold and +84.6 mV at ss_hot and the detector steps by -50.2 and -58.3 mV; before the retimed dumps, taking BYP at 20 mA threw it by +60.3 mV at tt and +67.1 mV at ff_hot. The overshoot when EN rises grew by 1 to 7 mV with the dumps, because the amplifier's release after the start-up hold no longer dips VOUT.
 
-`signoff sim signoff/ldo.toml modes --corner C --samples 0 --out build/review/v505/modes_C`, extracted core, excursion of VOUT in mV:
-
-| change | ss_cold | ss_hot |
-|---|---|---|
-| BYP high, 1 mA | +33.2 | +27.9 |
-| BYP high, 20 mA | +47.2 | +34.8 |
-| BYP low, 1 mA | -28.1 | -25.0 |
-| BYP low, 20 mA | -30.4 | -29.7 |
-| EN high, overshoot | +9.1 | +0.01 |
-| EN low | +0.07 | +0.04 |
-| detector steps on the slow ramp, worst | -3.7 (2 steps, highest state 1) | -4.9 (4 steps, highest state 2) |
-
-With the shield, releasing BYP at 20 mA fell from +116.0 to -30.4 mV at ss_cold and from +84.6 to -29.7 mV at ss_hot, and the detector steps from -50.2 and -58.3 mV to under 5 mV. Every change at the two slow corners is within the 50 mV target.
+Two intermediate states were run on the way and are kept in the notes: the replica source at 50.5x with the narrow dead-zone sink (phase margin and enhancer gain at ss_cold in doc/failures/cac-replica-source-short.md), and the ratio sweep from 47 to 52x with the sink on and off (doc/failures/auxiliary-sink-at-rest.md). The 30 mismatch samples of `dc` at every corner come from the CI run below.
