@@ -447,78 +447,73 @@ C {lab_pin.sym} 3430 700 0 0 {name=l41 sig_type=std_logic lab=DUMPB}
 N 3470 730 3470 760 {}
 T {dump drive} 4450 -190 0 0 0.3 0.3 {}
 T {DUMP = ON nor BYPB} 4450 -150 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4500 200 0 0 {name=MDN1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 4520 170 4520 150 {}
-C {lab_pin.sym} 4520 150 0 1 {name=l42 sig_type=std_logic lab=VIN}
-N 4480 200 4460 200 {}
-C {lab_pin.sym} 4460 200 0 0 {name=l43 sig_type=std_logic lab=BYPB}
-N 4520 230 4520 250 {}
-C {lab_pin.sym} 4520 250 0 1 {name=l44 sig_type=std_logic lab=DUMPNOR}
-N 4520 200 4550 200 {}
-C {lab_pin.sym} 4550 200 0 1 {name=l45 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4500 400 0 0 {name=MDN2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 4520 370 4520 350 {}
-C {lab_pin.sym} 4520 350 0 1 {name=l46 sig_type=std_logic lab=DUMPNOR}
-N 4480 400 4460 400 {}
-C {lab_pin.sym} 4460 400 0 0 {name=l47 sig_type=std_logic lab=ON}
-N 4520 430 4520 450 {}
-C {lab_pin.sym} 4520 450 0 1 {name=l48 sig_type=std_logic lab=DUMP}
-N 4520 400 4550 400 {}
-C {lab_pin.sym} 4550 400 0 1 {name=l49 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4500 700 0 0 {name=MDN3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 4520 670 4520 650 {}
-C {lab_pin.sym} 4520 650 0 1 {name=l50 sig_type=std_logic lab=DUMP}
-N 4480 700 4460 700 {}
-C {lab_pin.sym} 4460 700 0 0 {name=l51 sig_type=std_logic lab=ON}
-N 4520 730 4520 750 {}
-C {lab_pin.sym} 4520 750 0 1 {name=l52 sig_type=std_logic lab=VSS}
-N 4520 700 4550 700 {}
-C {lab_pin.sym} 4550 700 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4700 700 0 0 {name=MDN4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 4720 670 4720 650 {}
-C {lab_pin.sym} 4720 650 0 1 {name=l54 sig_type=std_logic lab=DUMP}
-N 4680 700 4660 700 {}
-C {lab_pin.sym} 4660 700 0 0 {name=l55 sig_type=std_logic lab=BYPB}
-N 4720 730 4720 750 {}
-C {lab_pin.sym} 4720 750 0 1 {name=l56 sig_type=std_logic lab=VSS}
-N 4720 700 4750 700 {}
-C {lab_pin.sym} 4750 700 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 130 0 0 {name=MDN1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4500 250 0 0 {name=MDN2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 450 0 0 {name=MDN3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4700 450 0 0 {name=MDN4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4520 100 4520 0 {}
+N 4520 160 4520 220 {}
+N 4520 280 4520 380 {}
+N 4520 380 4720 380 {}
+N 4720 380 4720 420 {}
+N 4520 380 4520 420 {}
+N 4520 480 4520 560 {}
+N 4720 480 4720 560 {}
+N 4520 130 4550 130 {}
+N 4520 250 4550 250 {}
+N 4550 250 4550 130 {}
+N 4550 130 4550 0 {}
+N 4520 450 4550 450 {}
+N 4550 450 4550 560 {}
+N 4720 450 4750 450 {}
+N 4750 450 4750 560 {}
+N 4720 380 4800 380 {}
+C {lab_pin.sym} 4480 130 0 0 {name=ld1 sig_type=std_logic lab=BYPB}
+C {lab_pin.sym} 4480 250 0 0 {name=ld2 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 4480 450 0 0 {name=ld3 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 4680 450 0 0 {name=ld4 sig_type=std_logic lab=BYPB}
+C {lab_pin.sym} 4800 380 0 1 {name=ld5 sig_type=std_logic lab=DUMP}
+T {minimum devices, they switch only the dumps} 4560 300 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 130 0 0 {name=MDA1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 130 0 0 {name=MDA2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 350 0 0 {name=MDA3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 470 0 0 {name=MDA4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4920 100 4920 0 {}
+N 5120 100 5120 0 {}
+N 4920 160 4920 200 {}
+N 5120 160 5120 200 {}
+N 4920 200 5120 200 {}
+N 4920 200 4920 320 {}
+N 4920 380 4920 440 {}
+N 4920 500 4920 560 {}
+N 4920 130 4950 130 {}
+N 4950 130 4950 0 {}
+N 5120 130 5150 130 {}
+N 5150 130 5150 0 {}
+N 4920 350 4950 350 {}
+N 4950 350 4950 470 {}
+N 4920 470 4950 470 {}
+N 4950 470 4950 560 {}
+N 5120 200 5200 200 {}
+C {lab_pin.sym} 4880 130 0 0 {name=ld6 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 5080 130 0 0 {name=ld7 sig_type=std_logic lab=DUMP}
+C {lab_pin.sym} 4880 350 0 0 {name=ld8 sig_type=std_logic lab=DUMP}
+C {lab_pin.sym} 4880 470 0 0 {name=ld9 sig_type=std_logic lab=BYP}
+C {lab_pin.sym} 5200 200 0 1 {name=ld10 sig_type=std_logic lab=DUMPB}
+N 4500 0 4520 0 {}
+N 4520 0 4550 0 {}
+N 4550 0 4920 0 {}
+N 4920 0 4950 0 {}
+N 4950 0 5120 0 {}
+N 5120 0 5150 0 {}
+C {lab_pin.sym} 4500 0 0 0 {name=ld11 sig_type=std_logic lab=VIN}
+N 4500 560 4520 560 {}
+N 4520 560 4550 560 {}
+N 4550 560 4720 560 {}
+N 4720 560 4750 560 {}
+N 4750 560 4920 560 {}
+N 4920 560 4950 560 {}
+C {lab_pin.sym} 4500 560 0 0 {name=ld12 sig_type=std_logic lab=VSS}
 T {DUMPB = BYP nand DUMP} 4850 -150 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4900 200 0 0 {name=MDA1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 4920 170 4920 150 {}
-C {lab_pin.sym} 4920 150 0 1 {name=l58 sig_type=std_logic lab=VIN}
-N 4880 200 4860 200 {}
-C {lab_pin.sym} 4860 200 0 0 {name=l59 sig_type=std_logic lab=BYP}
-N 4920 230 4920 250 {}
-C {lab_pin.sym} 4920 250 0 1 {name=l60 sig_type=std_logic lab=DUMPB}
-N 4920 200 4950 200 {}
-C {lab_pin.sym} 4950 200 0 1 {name=l61 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5100 200 0 0 {name=MDA2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 5120 170 5120 150 {}
-C {lab_pin.sym} 5120 150 0 1 {name=l62 sig_type=std_logic lab=VIN}
-N 5080 200 5060 200 {}
-C {lab_pin.sym} 5060 200 0 0 {name=l63 sig_type=std_logic lab=DUMP}
-N 5120 230 5120 250 {}
-C {lab_pin.sym} 5120 250 0 1 {name=l64 sig_type=std_logic lab=DUMPB}
-N 5120 200 5150 200 {}
-C {lab_pin.sym} 5150 200 0 1 {name=l65 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4900 700 0 0 {name=MDA3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 4920 670 4920 650 {}
-C {lab_pin.sym} 4920 650 0 1 {name=l66 sig_type=std_logic lab=DUMPB}
-N 4880 700 4860 700 {}
-C {lab_pin.sym} 4860 700 0 0 {name=l67 sig_type=std_logic lab=DUMP}
-N 4920 730 4920 750 {}
-C {lab_pin.sym} 4920 750 0 1 {name=l68 sig_type=std_logic lab=DUMPNAND}
-N 4920 700 4950 700 {}
-C {lab_pin.sym} 4950 700 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4900 900 0 0 {name=MDA4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 4920 870 4920 850 {}
-C {lab_pin.sym} 4920 850 0 1 {name=l70 sig_type=std_logic lab=DUMPNAND}
-N 4880 900 4860 900 {}
-C {lab_pin.sym} 4860 900 0 0 {name=l71 sig_type=std_logic lab=BYP}
-N 4920 930 4920 950 {}
-C {lab_pin.sym} 4920 950 0 1 {name=l72 sig_type=std_logic lab=VSS}
-N 4920 900 4950 900 {}
-C {lab_pin.sym} 4950 900 0 1 {name=l73 sig_type=std_logic lab=VSS}
 T {the dumps close only after both output gates have opened and open before either gate closes,} 4450 1130 0 0 0.17 0.17 {}
 T {so that no dump draws on VG through a closed gate} 4450 1150 0 0 0.17 0.17 {}
