@@ -85,7 +85,7 @@ The findings R1 to R13 were raised against the plan before any circuit existed, 
    * - R14
      - The current amplifier's class-A output puts 886 nA sigma of DC into VG, 25.6 mV sigma at VOUT over the 30 seeds at tt.
      - blocks ``output_error_*``
-     - Open after three recorded attempts. The class-A output with a replica gives the landed figures; the first AC-coupled cut (Cs of 1.94 pF, a servo sensing OUT and VG on PMOS gates) and the second (Cs of 37 x 37 um, a 3.8 nA sense pair, an integrator on 45 x 45 um of MOS capacitance) both had no operating point in the whole regulator (doc/failures/cac-cs-servo-first-cut.md, doc/failures/cac-servo-second-cut.md). A third cut needs a smaller trim range, and the servo's bounds need revisiting in the architecture.
+     - Open after three recorded attempts. The class-A output with a replica gives the landed figures, 81 to 92 mV of 3 sigma at VOUT over the corners in the CI run of 24 December; the first AC-coupled cut (Cs of 1.94 pF, a servo sensing OUT and VG on PMOS gates) and the second (Cs of 37 x 37 um, a 3.8 nA sense pair, an integrator on 45 x 45 um of MOS capacitance) both had no operating point in the whole regulator (doc/failures/cac-cs-servo-first-cut.md, doc/failures/cac-servo-second-cut.md). A third cut needs a smaller trim range, and the servo's bounds need revisiting in the architecture.
      - rows ``output_error_*`` over 30 samples at every corner; ``make review-r6``
    * - R15
      - Releasing BYP at 20 mA at ss_hot throws VOUT from 1.192 to 1.429 V, because bypass drains CAP and the amplifier recharges C_var through its gain.

@@ -14,47 +14,23 @@ lipcaplessldo is a capacitor-less 1.2 V low-dropout regulator for IHP SG13G2, bu
 
 ## Results
 
-The figures below come from the schematic: every block as transistors, with the kit's junction-area formulas and estimated wire loads, in `make signoff` (`signoff run signoff/ldo.toml`) of the commit that set Cc to 3.5 pF. The output error rows are mean and 3 sigma of 29 or 30 of the 30 fixed mismatch samples of each corner; three to six samples stop at the bias block's EN inverter during start-up, which is not mended yet (doc/failures/start-up-after-an-analysis.md). Every row not met is on signoff/pending.
+The figures below come from the `signoff run signoff/ldo.toml` of the clean-clone CI run of 24 December (commit "Record the whole circuit with the shielded plates, the matched replica, the dead-zone sink kept off and the retimed dumps at every corner"). `cac_core` and `cvar_bank` are simulated from their extracted layouts, every other block from its schematic, with the kit's junction-area formulas and estimated wire loads. The output error rows are mean and 3 sigma of the 30 fixed mismatch samples of each corner, every sample giving a figure. Every row not met is on signoff/pending.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| rejection at 100 kHz, worst of 0.1 to 20 mA, enhancer active (dB) | at most -30 | -50.3 | -39.1 | -33.7 | -43.9 |
-| rejection at 100 kHz and 10 mA (dB) | at most -30 | -53.4 | -39.4 | -47.2 | -45.3 |
-| enhancer gain at 1, 10 and 20 mA (dB) | at least 8 | 11.3, 13.6, 11.7 | 3.2, 2.0, 4.0 | 15.5, 16.9, 6.8 | 5.9, 7.6, 10.4 |
-| phase margin, worst of eight loads from 0.1 to 20 mA, active and bypassed (deg) | at least 45 | 48.0 | 47.2 | 49.1 | 44.5 |
-| TGE loop phase margin, worst C_var state (deg) | at least 45 | 79.9 | 97.0 | 82.0 | 77.8 |
-| output error after start-up (mV) | within 36 | 6.8 | 3.9 | 11.5 | 12.8 |
-| output error, mean and 3 sigma of mismatch (mV) | within 36 | 6.4 +/- 52.5 | 3.8 +/- 58.5 | 7.6 +/- 60.9 | 10.2 +/- 53.1 |
-| undershoot, 0.1 to 20 mA in 500 ns (mV) | at most 200 | 201 | 173 | 251 | 258 |
-| output at 1.5 V less output at 1.8 V, 20 mA (mV) | within 12 | | -0.10 | -0.05 | |
-| ground current at 0.1 mA (uA) | at most 80 | 56.8 | | | |
+| rejection at 100 kHz, worst of 0.1 to 20 mA, enhancer active (dB) | at most -30 | -51.2 | -44.3 | -40.4 | -49.6 |
+| rejection at 100 kHz and 10 mA (dB) | at most -30 | -65.0 | -44.3 | -42.7 | -52.2 |
+| enhancer gain at 1, 10 and 20 mA (dB) | at least 8 | 28.7, 30.1, 17.2 | 15.7, 10.0, 17.1 | 19.3, 12.8, 13.9 | 15.2, 18.2, 22.3 |
+| phase margin, worst of eight loads from 0.1 to 20 mA, active and bypassed (deg) | at least 45 | 55.7 | 52.8 | 54.3 | 55.6 |
+| TGE loop phase margin, worst C_var state (deg) | at least 45 | 70.2 | 72.9 | 71.7 | 69.0 |
+| output error after start-up (mV) | within 36 | -2.3 | -6.4 | 3.6 | 6.4 |
+| highest output error over the loads, mean and 3 sigma of mismatch (mV) | within 36 | 7.5 +/- 81.0 | 4.2 +/- 86.4 | 12.6 +/- 87.2 | 14.5 +/- 81.4 |
+| lowest output error over the loads, mean and 3 sigma of mismatch (mV) | within 36 | 6.1 +/- 82.4 | 2.5 +/- 91.6 | 9.4 +/- 89.4 | 10.6 +/- 85.2 |
+| undershoot, 0.1 to 20 mA in 500 ns (mV) | at most 200 | 151.7 | 135.6 | 187.2 | 184.5 |
+| output at 1.5 V less output at 1.8 V, 20 mA (mV) | within 12 | | -1.57 | -1.64 | |
+| ground current at 0.1 mA (uA) | at most 80 | 71.7 | | | |
 
-The table predates the drawn core, the one-shot pull-down and the detector's raised third threshold. Since then `signoff sim signoff/ldo.toml step` (drawn cells from extraction) reads an undershoot of 155, 139, 192 and 189 mV at tt, ss_cold, ss_hot and ff_hot, and `psr` with both drawn cells reads a worst rejection of -42.8, -33.1, -32.5 and -40.9 dB and an enhancer gain of 3 to 6 dB at tt, ss_hot and ff_hot and below zero at ss_cold (doc/design-runs.md, sections One-shot pull-down and Cc buffer, and C_var states with both drawn cells). With the current amplifier that stays biased in bypass, `psr` reads a worst rejection of -45.2 dB at tt and -41.2 dB at ss_cold, and an enhancer gain of 12.4, 10.2 and 6.6 dB at 1, 10 and 20 mA at tt and 6.9, 4.0 and 15.9 dB at ss_cold (section Current amplifier core); ss_hot and ff_hot were not rerun with it. The output error's spread is the current amplifier's class-A output (R14), which its AC-coupled cut will remove. The enhancer rows at ss_cold, ss_hot and ff_hot wait for the C_var states and thresholds to be reset with the new error amplifier and bank (doc/design-runs.md, section Second cut). The bank alone (`signoff run signoff/cvar_bank.toml`, schematic) steps by 1.36 to 1.40 at tt, ss_cold and ff_hot.
-
-## Ports
-
-| pin | function |
-|---|---|
-| VIN | input, 1.5 to 1.98 V |
-| VOUT | regulated output, 1.2 V |
-| VREF | 0.6 V reference |
-| EN | enable, VIN-level logic; low turns every block off with the pass gate at VIN |
-| BYP | enhancer bypass, VIN-level logic; high takes the current amplifier out and leaves its output high-impedance |
-| VSS | ground |
-
-## Blocks
-
-| cell | view | function |
-|---|---|---|
-| `ldo` | spice/ldo.spice | top level, wire loads, loop probe at the pass gate |
-| `ldo_bias` | xschem | beta multiplier (rppd) with start-up, a threshold-referred branch, EN power-down, three 1 uA sinks, and BYPQ, which holds the current amplifier's output cut for a few microseconds after EN |
-| `ldo_ea` | xschem | push-pull error amplifier with a cross-coupled common-gate input and class-AB tails, rest currents at VG set by a replica of the output stack, Cc of 3.5 pF into the pull-down cascode with a 15 uA buffer, an auxiliary sink that stays off at rest behind its dead zone, a bounded-charge one-shot pull-down (about 28 uA for 20 ns once VFB is 25 mV low, set by rppd, re-armed after about 500 ns), and a soft start (a 0.33 V/us ramp beside each VREF-gated input, reset while EN is low) |
-| `ldo_pass` | xschem | 3.6 mm PMOS pass device, rhigh divider, feedforward MIM |
-| `cac` | spice/cac.spice | current amplifier with its loop-break probe |
-| `cac_core` | xschem, drawn (layout/cac_core.tcl) | two-stage current amplifier, gain 50: common-gate input held by a TGE amplifier, a 21x copy and a 2.5x cascoded sink, a replica source at 51 times its diode that cancels the sink's DC, and CREF, a copy of the input level for the C_var bank; in bypass stage 1 and the TGE loop stay biased and only the output is cut, by a transmission gate from each cascode drain into VG, with a dump on each drain that is on only while both gates are open |
-| `cvar_bank` | xschem, drawn (layout/cvar_bank.tcl) | C_var: accumulation-mode PMOS units (gate on VIN, well and source-drain on the plate), a base of 12 units and sections of 5, 7 and 9, each section joined to CAP or held at CREF by a `cvar_switch` |
-| `cvar_switch` | xschem | one section's switch: a transmission gate to CAP and one to CREF, driven break-before-make by two cross-coupled NOR gates with two-inverter delays |
-| `region_det` | xschem | V_TRIG replica, three ratioed comparators with hysteresis, gated output drivers |
+Every row is met at every corner except the output error under mismatch. Its spread is the current amplifier's class-A output (R14), about 27 to 30 mV sigma at VOUT, which the AC-coupled cut through Cs with a local servo is meant to remove; that cut has no operating point yet. The model rows are not built yet. Every mode change (`make modes`, same circuit, extracted core) stays within 25 mV at every corner, and the drawn cells sign off with `cac_gain` of 46.2 to 47.9 and `cvar_steps` of 1.38 to 1.39 (doc/design-runs.md, section Matched replica source and shielded plates).
 
 The ports are those of the architecture, except that `cac_core` gives CREF to `cvar_bank` (ports VIN CAP CREF S1 S2 S3 VSS), because a deselected plate must sit at CAP's level and only the current amplifier knows it, and that `ldo_bias` takes BYP and gives the current amplifier BYPQ (ports VIN VSS EN IB_EA IB_CAC IB_DET BYP BYPQ), because the hold after EN is timed from the reference current. The xschem netlists are built by `make netlists` into build/netlist and are never committed. `ldo_bias`, `ldo_ea`, `ldo_pass`, `cac_core`, `cvar_bank` and `cvar_switch` are drawn as schematics to read; `region_det` is still placed as a grid of devices and will be redrawn.
 

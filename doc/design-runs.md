@@ -4,6 +4,10 @@ These are the runs outside CI that the design review asks for, with what each pr
 
 ## CI
 
+A clean-clone `CI=true HOME=$(mktemp -d) bash .ci/run` of the circuit with the shielded plates, the 51x replica source, the dead-zone sink kept off at rest and the retimed dumps was started at 07:21 UTC on 24 December on 8 cores and ended with exit 0 after 3212 s, against the 30-minute aim. The netlists, the drawn cells and the operating-point guesses took about 5 minutes and the 35 tests passed. `signoff run signoff/cac_core.toml` and `signoff run signoff/cvar_bank.toml` each ended SIGNOFF PASS, the bank's planted fault caught. `signoff run signoff/ldo.toml` ended SIGNOFF OPEN: its spec check took 1496 s and its planted fault 1487 s, running side by side, and the only rows that failed are the four on signoff/pending (both output error rows and the two model rows). Every one of the 120 `dc` samples gave a figure, and no bench printed the note of ngspice's transient fallback. The time of each bench was not read from this run; an earlier hand run put a `dc` sample at about 105 s, against the 15 s of CPU that the plan gives it (doc/failures/enb-timestep.md). The figures are those of the README's table.
+
+The output error under mismatch, mean and 3 sigma over 30 samples, is 7.5 +/- 81.0 mV at tt, 4.2 +/- 86.4 at ss_cold, 12.6 +/- 87.2 at ss_hot and 14.5 +/- 81.4 at ff_hot for the highest error over the loads. Its 3 sigma was 52 to 61 mV in the run that the README gave before the drawn core. Part of the difference is the auxiliary sink, which then conducted near nominal and clamped the low side in four of nine hand seeds at ss_cold (doc/failures/auxiliary-sink-at-rest.md); what else moved it was not run.
+
 A clean-clone `bash .ci/run` of the circuit with the one-shot pull-down, the start-up hold and the detector's raised third threshold was started at 22:11 UTC on 8 cores. The netlists and the operating-point guesses took about 15 minutes (every load solved at every corner and mode), the 35 tests passed, `signoff run signoff/cac_core.toml` and `signoff run signoff/cvar_bank.toml` each ended SIGNOFF PASS (the bank's planted fault caught in 4 s), and 30 minutes in, the spec check of signoff/ldo.toml had run 44 of its 120 `dc` samples and was still in `psr`, so its verdict and the total time are not recorded here. `loop` now takes its operating points from ngspice's transient fallback, which makes each point several minutes long, so this CI is well over its 30-minute aim.
 
 The whole `bash .ci/run` on a clean clone of the second cut took 370 s on 8 cores: both configurations ended SIGNOFF OPEN and the planted fault was caught in 24 s. The spec check of signoff/ldo.toml took 233 s, with 120 `dc` samples from transients, `loop` at eight loads in both modes and `psr` at four corners. Before it, the first cut's run took 655 s (R9): 584 s for the spec check, with 120 `dc` samples and `psr` at four corners as the longest parts, and 50 s for the planted fault. The verdict was SIGNOFF OPEN. Measured per run, `psr` took 37 to 50 s at tt against its 60 s budget, while some `dc` mismatch samples took up to 55 s against 10 s, because their operating points fall back to stepping (see doc/failures/operating-point-guesses.md).
