@@ -62,7 +62,7 @@ test: setup netlists
 
 # the main job: every whole-circuit bench once at tt
 BENCHES := dc psr loop startup step iq line tge
-table: setup netlists
+table: setup netlists layout
 	signoff sim signoff/ldo.toml $(BENCHES) --corner tt --samples 0 --out build/table
 
 # design runs outside CI; each prints its figures, recorded in doc/design-runs.md
@@ -73,7 +73,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 	review-r10 review-r11 review-r12 review-r13 review-r23 crossings
 
 # every mode change under load: BYP and EN both ways, and a slow load ramp through the detector states
-modes: netlists
+modes: netlists layout
 	$(SIM) modes --corner tt,ss_cold,ss_hot,ff_hot --out $(REVIEW)/modes
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
@@ -81,25 +81,25 @@ CROSSINGS := ss_cold_1v5,ss_cold_1v62,ff_hot_1v62,ss_bcs,ff_wcs
 crossings: netlists
 	signoff sim tb/crossings.toml startup ea_transfer tge cac_gain cvar_steps --corner $(CROSSINGS) --out $(REVIEW)/crossings
 
-cvar-sweep: netlists
+cvar-sweep: netlists layout
 	$(SIM) cvar_sweep cvar_need --corner tt,ss_cold,ss_hot,ff_hot --out $(REVIEW)/cvar_sweep
 
-review-r1: netlists
+review-r1: netlists layout
 	$(SIM) step --corner tt --out $(REVIEW)/r1
 
 # Cc swept from 1 to 6 pF by square MIM sides, on copies of the netlists
 CC_SIDES := 1p:25.5u 2p:36.2u 3p:44.4u 3p5:47.9u 4p:51.3u 5p:57.4u 6p:62.9u
-review-r2: netlists
+review-r2: netlists layout
 	@for pair in $(CC_SIDES); do c=$${pair%%:*}; side=$${pair##*:}; dir=$(REVIEW)/r2/cc_$$c; \
 	  mkdir -p $$dir/netlist; cp build/netlist/*.spice $$dir/netlist/; \
 	  sed -i "s/^XCC VOUT \([A-Za-z0-9_]*\) cap_cmim w=[^ ]* l=[^ ]*/XCC VOUT \1 cap_cmim w=$$side l=$$side/" $$dir/netlist/ldo_ea.spice; \
 	  grep -q "w=$$side l=$$side" $$dir/netlist/ldo_ea.spice || { echo "no Cc line in ldo_ea"; exit 1; }; \
 	  echo "Cc $$c"; $(SIM) -D netlist=$$dir/netlist loop --corner tt --out $$dir/signoff; done
 
-review-r3: netlists
+review-r3: netlists layout
 	$(SIM) headroom --corner ss_cold,ff_hot --at vdd=1.4,1.5,1.6,1.7,1.8,1.9,2.0 --out $(REVIEW)/r3
 
-review-r4 review-r5: netlists
+review-r4 review-r5: netlists layout
 	$(SIM) psr --corner tt,ss_cold,ss_hot,ff_hot --out $(REVIEW)/r4
 
 # plain decks with their own mismatch draws, run from a folder of their own
@@ -113,19 +113,19 @@ review-r23: netlists
 	@mkdir -p $(REVIEW)/r23
 	cp $(SPICEINIT) $(REVIEW)/r23/ && cd $(REVIEW)/r23 && ngspice -b ../../../tb/review/ea_offset.sp | grep '^sample'
 
-review-r8: netlists
+review-r8: netlists layout
 	$(SIM) dc --corner tt,ss_cold,ss_hot,ff_hot --samples 30 --out $(REVIEW)/r8
 
-review-r10: netlists
+review-r10: netlists layout
 	$(SIM) loop tge --corner tt --out $(REVIEW)/r10
 
-review-r11: netlists
+review-r11: netlists layout
 	$(SIM) cvar_sweep --corner tt --out $(REVIEW)/r11
 
-review-r12: netlists
+review-r12: netlists layout
 	$(SIM) psr --corner tt --out $(REVIEW)/r12
 
-review-r13: netlists
+review-r13: netlists layout
 	$(SIM) ea_transfer --corner ss_cold,ff_hot --out $(REVIEW)/r13
 
 review: review-r1 review-r2 review-r3 review-r4 review-r6 review-r8 review-r10 review-r11 review-r13 review-r23

@@ -432,3 +432,7 @@ Every row of signoff/ldo.toml that these benches feed is met at every corner, th
 Every mode change is within the 50 mV target at every corner. Before the shield, releasing BYP at 20 mA threw VOUT by +116.0 mV at ss_cold and +84.6 mV at ss_hot and the detector steps by -50.2 and -58.3 mV; before the retimed dumps, taking BYP at 20 mA threw it by +60.3 mV at tt and +67.1 mV at ff_hot. The overshoot when EN rises grew by 1 to 7 mV with the dumps, because the amplifier's release after the start-up hold no longer dips VOUT.
 
 Two intermediate states were run on the way and are kept in the notes: the replica source at 50.5x with the narrow dead-zone sink (phase margin and enhancer gain at ss_cold in doc/failures/cac-replica-source-short.md), and the ratio sweep from 47 to 52x with the sink on and off (doc/failures/auxiliary-sink-at-rest.md). The 30 mismatch samples of `dc` at every corner come from the CI run below.
+
+## Main command
+
+`make table` on a fresh clone with an empty HOME, after every target that runs signoff/ldo.toml was made to build the drawn cells (doc/failures/table-without-layout.md), ran from 08:46 to 08:55 UTC on 24 December and exited 0. It built the netlists, both layouts and the operating-point guesses, then ran `dc`, `psr`, `loop`, `startup`, `step`, `iq`, `line` and `tge` at tt with no mismatch, drawn cells from their extractions. Every row it prints is met, with the tt figures of the CI run to the last digit, and none of its benches printed the note of ngspice's transient fallback.
