@@ -281,7 +281,7 @@ N 2630 1070 2630 960 {}
 N 2630 960 2670 960 {}
 N 2670 520 2740 520 {}
 T {stage 1, input and replica} 2840 -190 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 130 0 0 {name=MD1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 130 0 0 {name=MD1 l=1u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1 um long for headroom at 1.5 V} 2928 164 0 0 0.17 0.17 {}
 N 2920 100 2920 0 {}
 N 2920 100 2940 100 {}
@@ -305,7 +305,7 @@ N 2920 630 2920 820 {}
 N 2920 820 2920 1040 {}
 N 2920 600 2950 600 {}
 C {lab_pin.sym} 2950 600 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 130 0 0 {name=MD1R l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 130 0 0 {name=MD1R l=1u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {matches MD1} 3128 164 0 0 0.17 0.17 {}
 N 3120 100 3120 0 {}
 N 3120 100 3140 100 {}
@@ -341,13 +341,13 @@ N 3080 1000 3080 1070 {}
 N 2840 1000 2880 1000 {}
 C {lab_pin.sym} 2840 1000 0 0 {name=l22 sig_type=std_logic lab=NB}
 T {stage 2, sink and replica source} 3320 -190 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3350 130 0 0 {name=MM20 l=1u w=21u ng=21 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3350 130 0 0 {name=MM20 l=1u w=21u ng=42 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {21x, makes up the input and sink losses} 3378 164 0 0 0.17 0.17 {}
 N 3370 100 3370 0 {}
 N 3370 100 3390 100 {}
 N 3390 100 3390 130 {}
 N 3390 130 3370 130 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1070 0 0 {name=MD2 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3350 1070 0 0 {name=MD2 l=2u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {2 um fingers, low saturation voltage} 3378 1104 0 0 0.17 0.17 {}
 N 3370 1100 3370 1200 {}
 N 3370 1100 3390 1100 {}
@@ -360,7 +360,7 @@ N 3370 960 3370 1040 {}
 C {lab_wire.sym} 3370 960 0 0 {name=l23 sig_type=std_logic lab=D2}
 N 3330 1070 3330 960 {}
 N 3330 960 3370 960 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3750 1070 0 0 {name=MSNK l=2u w=10u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3750 1070 0 0 {name=MSNK l=2u w=10u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {2.5x MD2} 3778 1104 0 0 0.17 0.17 {}
 N 3770 1100 3770 1200 {}
 N 3770 1100 3790 1100 {}

@@ -438,3 +438,5 @@ Two intermediate states were run on the way and are kept in the notes: the repli
 `make table` on a fresh clone with an empty HOME, after every target that runs signoff/ldo.toml was made to build the drawn cells (doc/failures/table-without-layout.md), ran from 08:46 to 08:55 UTC on 24 December and exited 0. It built the netlists, both layouts and the operating-point guesses, then ran `dc`, `psr`, `loop`, `startup`, `step`, `iq`, `line` and `tge` at tt with no mismatch, drawn cells from their extractions. Every row it prints is met, each figure that the CI run also gives the same to the last digit, and none of its benches printed the note of ngspice's transient fallback.
 
 After that CI run the dump drive of `cac_core` was redrawn with wires. Its netlist is the same but for the names of two series nodes, and `signoff run signoff/cac_core.toml` ended SIGNOFF PASS. `signoff sim signoff/ldo.toml psr loop step tge startup line --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/review/redraw` then gave every row the same worst figure as the CI run, with no transient fallback. `dc` over its 120 samples was not rerun on that tree.
+
+With the schematic's finger counts set to the layout's (doc/failures/schematic-finger-widths.md), `signoff sim signoff/ldo.toml psr loop step tge startup --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/review/fingers` gave every row the same worst figure as the CI run, with no transient fallback. `make crossings` then read an output error after start-up of -7.1, -6.3, 5.4, -2.0 and -2.2 mV, a TGE margin of 74.8 degrees or more and `cac_gain` of 47.8 to 48.8 at ss_cold_1v5, ss_cold_1v62, ff_hot_1v62, ss_bcs and ff_wcs, so every block works at every crossing. `dc` over 120 samples was not rerun on this tree.
