@@ -18,7 +18,7 @@ The figures below come from the `signoff run signoff/ldo.toml` of the clean-clon
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| rejection at 100 kHz, worst of 0.1 to 20 mA, enhancer active (dB) | at most -30 | -51.2 | -44.3 | -40.4 | -49.6 |
+| rejection at 100 kHz at 0.1, 1, 10 and 20 mA, enhancer active (dB) | at most -30 | -51.2 | -44.3 | -40.4 | -49.6 |
 | rejection at 100 kHz and 10 mA (dB) | at most -30 | -65.0 | -44.3 | -42.7 | -52.2 |
 | enhancer gain at 1, 10 and 20 mA (dB) | at least 8 | 28.7, 30.1, 17.2 | 15.7, 10.0, 17.1 | 19.3, 12.8, 13.9 | 15.2, 18.2, 22.3 |
 | phase margin, worst of eight loads from 0.1 to 20 mA, active and bypassed (deg) | at least 45 | 55.7 | 52.8 | 54.3 | 55.6 |
@@ -30,7 +30,7 @@ The figures below come from the `signoff run signoff/ldo.toml` of the clean-clon
 | output at 1.5 V less output at 1.8 V, 20 mA (mV) | within 12 | | -1.57 | -1.64 | |
 | ground current at 0.1 mA (uA) | at most 80 | 71.7 | | | |
 
-Every row is met at every corner except the output error under mismatch. Its spread is the current amplifier's class-A output (R14), about 27 to 30 mV sigma at VOUT, which the AC-coupled cut through Cs with a local servo is meant to remove; that cut has no operating point yet. The model rows are not built yet. Every mode change (`make modes`, same circuit, extracted core) stays within 25 mV at every corner, and the drawn cells sign off with `cac_gain` of 46.2 to 47.9 and `cvar_steps` of 1.38 to 1.39 (doc/design-runs.md, section Matched replica source and shielded plates).
+Loads between those four were not run, and the rejection there can be poorer than this row, most just above the detector's second threshold where C_var has stepped to state 2. Every row is met at every corner except the output error under mismatch. Its spread is the current amplifier's class-A output (R14), about 27 to 30 mV sigma at VOUT, which the AC-coupled cut through Cs with a local servo is meant to remove; that cut has no operating point yet. The model rows are not built yet. Every mode change (`make modes`, same circuit, extracted core) stays within 25 mV at every corner, and the drawn cells sign off with `cac_gain` of 46.2 to 47.9 and `cvar_steps` of 1.38 to 1.39 (doc/design-runs.md, section Matched replica source and shielded plates).
 
 The ports are those of the architecture, except that `cac_core` gives CREF to `cvar_bank` (ports VIN CAP CREF S1 S2 S3 VSS), because a deselected plate must sit at CAP's level and only the current amplifier knows it, and that `ldo_bias` takes BYP and gives the current amplifier BYPQ (ports VIN VSS EN IB_EA IB_CAC IB_DET BYP BYPQ), because the hold after EN is timed from the reference current. The xschem netlists are built by `make netlists` into build/netlist and are never committed. `ldo_bias`, `ldo_ea`, `ldo_pass`, `cac_core`, `cvar_bank` and `cvar_switch` are drawn as schematics to read; `region_det` is still placed as a grid of devices and will be redrawn.
 

@@ -403,7 +403,7 @@ The runs below simulate both drawn cells from their extractions and every other 
 |---|---|---|---|---|
 | enhancer improvement at 0.1, 1, 10 and 20 mA (dB) | 28.4, 28.7, 30.1, 17.2 | 16.0, 15.7, 10.0, 17.1 | 16.0, 19.3, 12.8, 13.9 | 15.5, 15.2, 18.2, 22.3 |
 | states held at 1, 10 and 20 mA | 0, 0, 0 | 0, 0, 1 | 0, 1, 2 | 0, 0, 0 |
-| worst rejection at 100 kHz, enhancer active (dB) | -51.2 | -44.3 | -40.4 | -49.6 |
+| worst rejection at 100 kHz at 0.1, 1, 10 and 20 mA, enhancer active (dB) | -51.2 | -44.3 | -40.4 | -49.6 |
 | rejection at 10 mA (dB) | -65.0 | -44.3 | -42.7 | -52.2 |
 | phase margin, worst of sixteen points (deg) | 55.7 | 52.8 | 54.3 | 55.6 |
 | TGE loop margin, worst C_var state (deg) | 70.2 | 72.9 | 71.7 | 69.0 |
